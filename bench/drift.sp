@@ -1,0 +1,32 @@
+* Yelgate Vhigh at 0 and 70 C
+.include circuit/comparator.sp
+.include circuit/yelgate.sp
+
+* node: power-up, then a slow rise through Vhigh
+Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 3100u 1.75)
+Rramp rsrc vstore 100
+Xstore vstore 0 cap_cmim w=856.3u l=856.3u
+
+X1 vstore vout en 0 yelgate
+Bload vout 0 I = 20u * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
+
+.save v(vstore) v(en)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* cold end of the range
+option temp=0
+tran 20n 3100u 0 1u
+wrdata cold.dat v(vstore) v(en)
+destroy all
+
+* hot end of the range
+option temp=70
+reset
+tran 20n 3100u 0 1u
+wrdata hot.dat v(vstore) v(en)
+.endc
+.end

@@ -1,0 +1,53 @@
+* Yelgate LDO regulation and loop gain
+.include circuit/yelgate.sp
+
+.param iload=200u
+
+* node held at vdd
+Vnode nsrc 0 {vdd}
+Rnode nsrc vstore 100
+Xstore vstore 0 cap_cmim w=856.3u l=856.3u
+
+* reference, buffer forced on, regulator
+Xref vstore vref vref2 pbias rdy 0 reference
+Xbuf vstore vstore rdy en enb 0 enable_buffer
+Xldo vstore vref2 pbias en enb fb vout 0 ldo
+
+* loop broken at the feedback gate
+Vprobe fb vout dc 0 ac 1
+
+* wire loads as at the top level
+Xw_vref vref 0 cparasitic c=15f
+Xw_vref2 vref2 0 cparasitic c=15f
+Xw_pbias pbias 0 cparasitic c=30f
+Xw_rdy rdy 0 cparasitic c=10f
+Xw_en en 0 cparasitic c=40f
+Xw_enb enb 0 cparasitic c=40f
+Xw_vout vout 0 cparasitic c=20f
+
+Bload vout 0 I = {iload} * tanh(max(v(vout), 0) / 0.05)
+
+.include bench/nodeset_ldo.inc
+
+.control
+op
+let vout_op = v(vout)
+let vref2_op = v(vref2)
+echo "vout = $&vout_op"
+echo "vref2 = $&vref2_op"
+
+* loop gain T = -vout/fb
+ac dec 40 10 1g
+let loop = -v(vout) / v(fb)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=ugf
+meas ac dc_gain_db find loop_db at=10
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf / 1e6
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&dc_gain_db"
+.endc
+.end

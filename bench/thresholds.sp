@@ -1,0 +1,24 @@
+* Yelgate thresholds on a slow ramp
+.include circuit/comparator.sp
+.include circuit/yelgate.sp
+
+.param iload=20u
+
+* node: power-up, slow rise through Vhigh, slow fall through Vlow
+Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 3100u 1.75 3200u 1.32 5600u 1.08)
+Rramp rsrc vstore 100
+Xstore vstore 0 cap_cmim w=856.3u l=856.3u
+
+X1 vstore vout en 0 yelgate
+Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
+
+.save v(vstore) v(en)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 20n 5600u 0 1u
+wrdata ramp.dat v(vstore) v(en)
+.endc
+.end

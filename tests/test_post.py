@@ -1,0 +1,117 @@
+"""Tests of the bench figures built from synthetic waveforms."""
+
+import numpy as np
+import pytest
+
+from yelgate import post
+from yelgate.measure import MeasureError
+
+
+def synthetic_cycle(rise=180e-6, fall=190e-6, stop=220e-6, vout_final=0.8, tau=150e-9, vlow=1.2,
+                    extra_rise=None):
+    time = np.linspace(0, stop, 220001)
+    node = np.interp(time, [0, rise, fall, stop], [0.0, 1.6, vlow, 1.3])
+    enable = np.where((time >= rise) & (time < fall), node, 0.0)
+    if extra_rise is not None:
+        enable = np.where((time >= extra_rise) & (time < extra_rise + 1e-6), node, enable)
+    after = np.clip(time - rise, 0, None)
+    vout = np.where((time >= rise) & (time < fall + 20e-9), vout_final * (1 - np.exp(-after / tau)), 0.0)
+    vref = np.full_like(time, 0.4)
+    return {"scale": time, "vstore": node, "en": enable, "vout": vout, "vref": vref}
+
+
+def slow_fall(vlow=1.21):
+    time = np.linspace(0, 3e-3, 30001)
+    node = np.interp(time, [0, 0.1e-3, 0.2e-3, 3e-3], [1.45, 1.75, 1.32, 1.08])
+    first_above = time[np.argmax(node > 1.6)]
+    enable = np.where((time >= first_above) & (node > vlow), node, 0.0)
+    return {"scale": time, "vstore": node, "en": enable}
+
+
+def test_cycle_known_figures():
+    print("cycle: one clean burst")
+    figures, problem = post.cycle_figures(synthetic_cycle(), slow_fall())
+    assert problem is None
+    assert figures["rising_edges"] == 1 and figures["falling_edges"] == 1
+    assert figures["vref"] == pytest.approx(0.4)
+    assert figures["vdisable"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["lag_mv"] == pytest.approx(10, abs=1.5)
+    assert figures["settle_ns"] == pytest.approx(150 * np.log(50), rel=0.02)
+    assert figures["vout_error_mv"] == pytest.approx(800 * np.exp(-1e-6 / 150e-9), rel=0.05)
+
+
+def test_cycle_early_end_shows():
+    print("cycle: a burst that ends at 1.45 V gives a negative lag and a high disable level")
+    figures, _ = post.cycle_figures(synthetic_cycle(vlow=1.45), slow_fall())
+    assert figures["vdisable"] == pytest.approx(1.45, abs=1e-3)
+    assert figures["lag_mv"] == pytest.approx(-240, abs=2)
+
+
+def test_cycle_second_rise_in_window():
+    print("cycle: a second enable within 20 us of the fall is counted")
+    figures, _ = post.cycle_figures(synthetic_cycle(extra_rise=200e-6), slow_fall())
+    assert figures["rising_edges"] == 2
+    assert figures["falling_edges"] == 2
+
+
+def test_cycle_record_too_short():
+    print("cycle: a record that ends inside the counting window fails")
+    with pytest.raises(MeasureError):
+        post.cycle_figures(synthetic_cycle(stop=200e-6), slow_fall())
+
+
+def test_cycle_never_enabled():
+    print("cycle: no enable gives counts and a problem")
+    record = synthetic_cycle()
+    record["en"] = np.zeros_like(record["en"])
+    figures, problem = post.cycle_figures(record, slow_fall())
+    assert figures == {"rising_edges": 0, "falling_edges": 0}
+    assert problem
+
+
+def test_thresholds_from_ramp():
+    print("thresholds: Vhigh and Vlow from a ramp up and down")
+    time = np.linspace(0, 6e-3, 60001)
+    node = np.interp(time, [0, 0.1e-3, 3e-3, 3.2e-3, 6e-3], [0, 1.45, 1.75, 1.32, 1.08])
+    enable = np.where((time > 1.5e-3) & (node > 1.2), node, 0.0)
+    enable = np.where((time < 3e-3) & (node < 1.6), 0.0, enable)
+    vhigh, vlow = post.threshold_levels({"scale": time, "vstore": node, "en": enable})
+    assert vhigh == pytest.approx(1.6, abs=1e-3)
+    assert vlow == pytest.approx(1.2, abs=1e-3)
+
+
+def test_early_edges_counts_below_limit():
+    print("startup: an enable at 1.0 V is early, one at 1.6 V is not")
+    time = np.linspace(0, 1e-3, 10001)
+    node = 1.8 * time / time[-1]
+    enable = np.where(((node > 1.0) & (node < 1.1)) | (node > 1.6), node, 0.0)
+    assert post.early_edges({"scale": time, "vstore": node, "en": enable}) == 1
+
+
+def test_unknown_bench(tmp_path):
+    print("post: an unknown bench fails")
+    with pytest.raises(MeasureError):
+        post.run("nobench", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.run("cycle", str(tmp_path))
+
+
+def test_second_burst():
+    print("recharge: output before and after the second enable")
+    time = np.linspace(0, 5e-3, 50001)
+    node = np.full_like(time, 1.5)
+    enable = np.where((time > 1e-3) & (time < 1.1e-3) | (time > 4e-3), node, 0.0)
+    vout = np.where(enable > 0, 0.8, 0.02)
+    vout[(time > 4.0005e-3) & (time < 4.0008e-3)] = 0.86
+    figures = post.second_burst({"scale": time, "vstore": node, "en": enable, "vout": vout})
+    assert figures["vout_before_mv"] == pytest.approx(20)
+    assert figures["vout_peak"] == pytest.approx(0.86)
+
+
+def test_second_burst_missing():
+    print("recharge: one enable only fails")
+    time = np.linspace(0, 5e-3, 5001)
+    node = np.full_like(time, 1.5)
+    enable = np.where(time > 1e-3, node, 0.0)
+    with pytest.raises(MeasureError):
+        post.second_burst({"scale": time, "vstore": node, "en": enable, "vout": enable})

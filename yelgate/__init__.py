@@ -1,0 +1,1 @@
+"""Yelgate measurement and model code."""

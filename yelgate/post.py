@@ -1,0 +1,146 @@
+"""Figures of the Yelgate benches from their waveform files.
+
+Run by signoff after a deck, from the project root, as
+`python3 -m yelgate.post BENCH`; the waveforms are in $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+
+from yelgate.measure import MeasureError, logic_edges, read_wrdata, settling_time, value_at, worst_deviation
+
+VOUT_TARGET_V = 0.800
+SETTLE_TOLERANCE = 0.02
+COUNT_AFTER_FALL_S = 20e-6
+ERROR_FROM_S = 1e-6
+FINAL_BEFORE_FALL_S = 50e-9
+EARLY_NODE_V = 1.45
+BEFORE_ENABLE_S = 100e-9
+
+
+def _split(edges):
+    rises = [time for time, direction in edges if direction > 0]
+    falls = [time for time, direction in edges if direction < 0]
+    return rises, falls
+
+
+def threshold_levels(record):
+    """Node level at the first rising EN edge and at the next falling one."""
+    time, node, enable = record["scale"], record["vstore"], record["en"]
+    rises, falls = _split(logic_edges(time, enable, node))
+    if not rises:
+        raise MeasureError("EN never rose on the ramp")
+    later_falls = [fall for fall in falls if fall > rises[0]]
+    if not later_falls:
+        raise MeasureError("EN never fell after it rose")
+    vhigh = value_at(time, node, rises[0])
+    vlow = value_at(time, node, later_falls[0])
+    return vhigh, vlow
+
+
+def cycle_figures(record, slow_fall):
+    """Figures of one charge-and-burst cycle, with the static Vlow of a slow fall."""
+    time = record["scale"]
+    node, enable, vout, vref = record["vstore"], record["en"], record["vout"], record["vref"]
+    edges = logic_edges(time, enable, node)
+    rises, falls = _split(edges)
+    figures = {}
+
+    # count edges up to 20 us after the first fall
+    if falls:
+        window_end = falls[0] + COUNT_AFTER_FALL_S
+        if window_end > time[-1]:
+            raise MeasureError("the record ends before the edge-counting window does")
+    else:
+        window_end = time[-1]
+    figures["rising_edges"] = sum(1 for edge in rises if edge <= window_end)
+    figures["falling_edges"] = sum(1 for edge in falls if edge <= window_end)
+    if not rises:
+        return figures, "EN never rose"
+    rise = rises[0]
+    figures["vref"] = value_at(time, vref, rise)
+    later_falls = [fall for fall in falls if fall > rise]
+    if not later_falls:
+        return figures, "EN never fell after it rose"
+    fall = later_falls[0]
+    if fall - rise <= ERROR_FROM_S + FINAL_BEFORE_FALL_S:
+        return figures, f"the burst lasted only {(fall - rise) * 1e9:.0f} ns"
+
+    # LDO through the burst
+    figures["vout_error_mv"] = 1e3 * worst_deviation(time, vout, rise + ERROR_FROM_S, fall, VOUT_TARGET_V)
+    final = value_at(time, vout, fall - FINAL_BEFORE_FALL_S)
+    figures["settle_ns"] = 1e9 * settling_time(time, vout, rise, fall - FINAL_BEFORE_FALL_S,
+                                               final, SETTLE_TOLERANCE)
+
+    # disable point against the static Vlow
+    figures["vdisable"] = value_at(time, node, fall)
+    _, static_vlow = threshold_levels(slow_fall)
+    figures["vlow_static"] = static_vlow
+    figures["lag_mv"] = 1e3 * (static_vlow - figures["vdisable"])
+    return figures, None
+
+
+def early_edges(record, limit=EARLY_NODE_V):
+    """Rising EN edges while the node is under limit."""
+    time, node = record["scale"], record["vstore"]
+    rises, _ = _split(logic_edges(time, record["en"], node))
+    return sum(1 for edge in rises if value_at(time, node, edge) < limit)
+
+
+def second_burst(record, before=BEFORE_ENABLE_S):
+    """LDO output just before the second enable and its peak after it."""
+    time, node, vout = record["scale"], record["vstore"], record["vout"]
+    rises, _ = _split(logic_edges(time, record["en"], node))
+    if len(rises) < 2:
+        raise MeasureError(f"EN rose {len(rises)} times, so there is no second burst")
+    second = rises[1]
+    before_mv = 1e3 * value_at(time, vout, second - before)
+    after = time >= second
+    return {"vout_before_mv": before_mv, "vout_peak": float(vout[after].max())}
+
+
+def _load(directory, name, vectors):
+    return read_wrdata(os.path.join(directory, name), vectors)
+
+
+def run(bench, directory):
+    """Figures of one bench as (figures, problem)."""
+    if bench == "cycle":
+        record = _load(directory, "cycle.dat", ["vstore", "en", "vout", "vref"])
+        slow_fall = _load(directory, "slowfall.dat", ["vstore", "en"])
+        return cycle_figures(record, slow_fall)
+    if bench == "thresholds":
+        vhigh, vlow = threshold_levels(_load(directory, "ramp.dat", ["vstore", "en"]))
+        return {"vhigh": vhigh, "vlow": vlow, "hysteresis": vhigh - vlow}, None
+    if bench == "drift":
+        cold, _ = threshold_levels(_load(directory, "cold.dat", ["vstore", "en"]))
+        hot, _ = threshold_levels(_load(directory, "hot.dat", ["vstore", "en"]))
+        return {"vhigh_cold": cold, "vhigh_hot": hot, "vhigh_drift_mv": 1e3 * abs(hot - cold)}, None
+    if bench == "recharge":
+        return second_burst(_load(directory, "recharge.dat", ["vstore", "en", "vout"])), None
+    if bench == "startup":
+        return {"early_edges": early_edges(_load(directory, "startup.dat", ["vstore", "en"]))}, None
+    raise MeasureError(f"no bench called {bench}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m yelgate.post BENCH", file=sys.stderr)
+        return 2
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"post: reading {argv[1]} waveforms in {directory}", file=sys.stderr)
+    try:
+        figures, problem = run(argv[1], directory)
+    except MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if problem:
+        print(f"post: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
