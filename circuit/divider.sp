@@ -1,48 +1,52 @@
 * Threshold divider
 .subckt divider VSTORE EN ENB SENSE VSS
 
-* sleep string, 12 units of about 1.67 MOhm, TAPH at 3/12
-Xs12 VSTORE s11 VSS rhigh w=0.5u l=563u  ; 1225 squares, 20 MOhm in all
-Xs11 s11 s10 VSS rhigh w=0.5u l=563u
-Xs10 s10 s9 VSS rhigh w=0.5u l=563u
-Xs9 s9 s8 VSS rhigh w=0.5u l=563u
-Xs8 s8 s7 VSS rhigh w=0.5u l=563u
-Xs7 s7 s6 VSS rhigh w=0.5u l=563u
-Xs6 s6 s5 VSS rhigh w=0.5u l=563u
-Xs5 s5 s4 VSS rhigh w=0.5u l=563u
-Xs4 s4 TAPH VSS rhigh w=0.5u l=563u
-Xs3 TAPH s2 VSS rhigh w=0.5u l=563u
-Xs2 s2 s1 VSS rhigh w=0.5u l=563u
-Xs1 s1 VSS VSS rhigh w=0.5u l=563u
+* sleep string, TAPH at 3/12
+XRs1 VSS s1 VSS rhigh w=0.5u l=525u ; 1.7 MOhm unit, 20.4 MOhm string stays under 70 nA at 1.4 V
+XRs2 s1 s2 VSS rhigh w=0.5u l=525u ; same unit
+XRs3 s2 TAPH VSS rhigh w=0.5u l=525u ; same unit
+XRs4 TAPH s4 VSS rhigh w=0.5u l=525u ; same unit
+XRs5 s4 s5 VSS rhigh w=0.5u l=525u ; same unit
+XRs6 s5 s6 VSS rhigh w=0.5u l=525u ; same unit
+XRs7 s6 s7 VSS rhigh w=0.5u l=525u ; same unit
+XRs8 s7 s8 VSS rhigh w=0.5u l=525u ; same unit
+XRs9 s8 s9 VSS rhigh w=0.5u l=525u ; same unit
+XRs10 s9 s10 VSS rhigh w=0.5u l=525u ; same unit
+XRs11 s10 s11 VSS rhigh w=0.5u l=525u ; same unit
+XRs12 s11 VSTORE VSS rhigh w=0.5u l=525u ; same unit
 
-* burst string, 12 units of about 83 kOhm, TAPL at 4/12
-Xb12 VSTORE b11 VSS rhigh w=0.5u l=28.2u  ; 61 squares, 1 MOhm in all
-Xb11 b11 b10 VSS rhigh w=0.5u l=28.2u
-Xb10 b10 b9 VSS rhigh w=0.5u l=28.2u
-Xb9 b9 b8 VSS rhigh w=0.5u l=28.2u
-Xb8 b8 b7 VSS rhigh w=0.5u l=28.2u
-Xb7 b7 b6 VSS rhigh w=0.5u l=28.2u
-Xb6 b6 b5 VSS rhigh w=0.5u l=28.2u
-Xb5 b5 TAPL VSS rhigh w=0.5u l=28.2u
-Xb4 TAPL b3 VSS rhigh w=0.5u l=28.2u
-Xb3 b3 b2 VSS rhigh w=0.5u l=28.2u
-Xb2 b2 b1 VSS rhigh w=0.5u l=28.2u
-Xb1 b1 bottom VSS rhigh w=0.5u l=28.2u
+* sleep string speed-up, graded by groups of three units
+* Each group capacitor exceeds the one below by the body capacitance that the
+* group boundaries beneath it carry, so the boundaries follow a fast edge.
+XCs2 s6 TAPH cap_cmim w=10.5u l=10.5u ; 165 fF, TAPH body and mux
+XCs3 s9 s6 cap_cmim w=18u l=18u ; 490 fF, adds two boundaries
+XCs4 VSTORE s9 cap_cmim w=23u l=23u ; 790 fF, adds three boundaries
 
-* burst string switch at the ground end
-Xburst bottom EN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4  ; about 1 kOhm on, 0.07% of the string
+* burst string, TAPL at 4/12
+XRb1 bot b1 VSS rhigh w=0.5u l=31u ; 100 kOhm unit, 1.2 MOhm string
+XRb2 b1 b2 VSS rhigh w=0.5u l=31u ; same unit
+XRb3 b2 b3 VSS rhigh w=0.5u l=31u ; same unit
+XRb4 b3 TAPL VSS rhigh w=0.5u l=31u ; same unit
+XRb5 TAPL b5 VSS rhigh w=0.5u l=31u ; same unit
+XRb6 b5 b6 VSS rhigh w=0.5u l=31u ; same unit
+XRb7 b6 b7 VSS rhigh w=0.5u l=31u ; same unit
+XRb8 b7 b8 VSS rhigh w=0.5u l=31u ; same unit
+XRb9 b8 b9 VSS rhigh w=0.5u l=31u ; same unit
+XRb10 b9 b10 VSS rhigh w=0.5u l=31u ; same unit
+XRb11 b10 b11 VSS rhigh w=0.5u l=31u ; same unit
+XRb12 b11 VSTORE VSS rhigh w=0.5u l=31u ; same unit
 
-* speed-up capacitors in the ratio of the taps
-* The lower capacitor carries the extra share that cancels the strings' body capacitance.
-XcHtop VSTORE TAPH cap_cmim w=14u l=14u  ; 0.29 pF
-XcHbot TAPH VSS cap_cmim w=22u l=22u  ; 0.73 pF, 3x top less the body share to ground
-XcLtop VSTORE TAPL cap_cmim w=14u l=14u  ; 0.29 pF
-XcLbot TAPL VSS cap_cmim w=19u l=19u  ; 0.54 pF, 2x top less the body share
+* burst string speed-up, graded by groups of four units
+XCb2 b8 TAPL cap_cmim w=6u l=6u ; 55 fF, TAPL body, mux and SENSE
+XCb3 VSTORE b8 cap_cmim w=7u l=7u ; 75 fF, adds two boundaries
 
-* tap multiplexer, transmission gates
-XhN TAPH ENB SENSE VSS sg13_hv_nmos w=1u l=0.45u  ; gate at the node, taps under 0.6 V
-XhP TAPH EN SENSE VSTORE sg13_hv_pmos w=1u l=0.4u
-XlN TAPL EN SENSE VSS sg13_hv_nmos w=1u l=0.45u
-XlP TAPL ENB SENSE VSTORE sg13_hv_pmos w=1u l=0.4u
+* burst switch at the ground end
+* With EN low the string floats at VSTORE, so TAPL starts high when EN rises.
+XMb bot EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; about 0.4 kOhm at 1.2 V, under 0.12% on the TAPL ratio
+
+* tap multiplexer
+* Both switches are NMOS because a PMOS does not turn on at the tap voltages (0.3 to 0.6 V).
+XMh SENSE ENB TAPH VSS sg13_hv_nmos w=2u l=0.45u ; gate drive at least 0.7 V, only gate load behind it
+XMl SENSE EN TAPL VSS sg13_hv_nmos w=2u l=0.45u ; same as TAPH switch
 
 .ends divider

@@ -1,10 +1,12 @@
 * Comparator input pair
 .subckt input_pair S G1 G2 D1 D2
 
-* two halves a side, for a common-centroid layout
-Xa1 D1 G1 S S sg13_hv_pmos w=10u l=4u  ; 40 um2 a half, weak inversion at 1 uA
-Xa2 D1 G1 S S sg13_hv_pmos w=10u l=4u
-Xb1 D2 G2 S S sg13_hv_pmos w=10u l=4u
-Xb2 D2 G2 S S sg13_hv_pmos w=10u l=4u
+* each side split in two for a common-centroid layout
+* About 2 x 19 um2 a side gives 1.5 mV offset sigma, and W/L = 53 keeps the pair in
+* weak inversion up to 1.5 uA a side so that VSG stays near 0.6 V.
+XM1a D1 G1 S S sg13_hv_pmos w=16u l=0.6u ng=4 ; wide for low VSG, area for matching
+XM1b D1 G1 S S sg13_hv_pmos w=16u l=0.6u ng=4 ; second half of side 1
+XM2a D2 G2 S S sg13_hv_pmos w=16u l=0.6u ng=4 ; matches side 1
+XM2b D2 G2 S S sg13_hv_pmos w=16u l=0.6u ng=4 ; second half of side 2
 
 .ends input_pair

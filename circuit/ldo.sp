@@ -1,4 +1,60 @@
 * Gated LDO
 .subckt ldo VSTORE VREF2 PBIAS EN ENB FB VOUT VSS
-R1 VOUT VSS 1meg
+
+* bias legs switched by EN
+* Switch the legs at their drains. A switch at the sources leaves a node that only leakage defines
+* while off, and the operating point then fails to converge at 0 C.
+XP1 NBIAS_ON PBIAS VSTORE VSTORE sg13_hv_pmos w=32u l=5u ; 32 PBIAS units, 320 nA reference
+XS1 NBIAS ENB NBIAS_ON VSTORE sg13_hv_pmos w=2u l=0.5u ; switch
+XP2 CASC_ON PBIAS VSTORE VSTORE sg13_hv_pmos w=20u l=5u ; 20 units for the cascode bias
+XS2 CASC ENB CASC_ON VSTORE sg13_hv_pmos w=2u l=0.5u ; switch
+
+* keep-alive legs
+XP3 NBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=250u ; about 0.1 nA, 3 nA tail in sleep
+XP4 CASC PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=40u ; keeps the cascodes conducting in sleep
+
+* tail and cascode bias
+XN1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=1u ; reference diode
+XN2 TAIL NBIAS VSS VSS sg13_hv_nmos w=64u l=1u ng=4 ; 32 times the diode, wide for 80 mV headroom
+XMD CASC CASC TAIL VSS sg13_hv_nmos w=0.5u l=4u ; narrow, its VGS sets the pair's VDS above the tail
+
+* input pair, cascodes and mirror
+* Keep the pair small. The tail node falls about 0.2 V at enable, and the overlap charge that this
+* puts on VREF2 grows with the width.
+XM1 D1 FB TAIL VSS sg13_hv_nmos w=8u l=0.5u ng=2 ; small for the VREF2 kick
+XM2 D2 VREF2 TAIL VSS sg13_hv_nmos w=8u l=0.5u ng=2 ; small for the VREF2 kick
+XM3 MIRROR CASC D1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; low density, small VGS
+XM4 GATE CASC D2 VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; keeps the gate swing off VREF2
+XM5 MIRROR MIRROR VSTORE VSTORE sg13_hv_pmos w=40u l=1u ng=2 ; wide for a low VSG at a 1.1 V node
+XM6 GATE MIRROR VSTORE VSTORE sg13_hv_pmos w=40u l=1u ng=2 ; matches XM5
+
+* pass device
+XMP VOUT GATE VSTORE VSTORE sg13_hv_pmos w=1200u l=0.5u ng=60 ; 200 uA at VSD 0.3 V, ss_cold
+
+* compensation and output capacitor
+XRZ GATE ZERO VSS rppd w=0.5u l=30u ; about 16 kOhm, zero near the output pole at 20 uA
+XCC ZERO VOUT cap_cmim w=36u l=36u ; 1.9 pF Miller capacitor
+XCO VOUT VSS cap_cmim w=81.6u l=81.6u ; 10 pF
+
+* output pull-down in sleep
+XPD VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ; sinks the pass leakage
+
+* pass-gate pre-bias
+* While off, the kept-alive tail flows from the replica through XM4 and XM2, so the pass device
+* idles at about 1.7 times the tail current.
+XPR PRE PRE VSTORE VSTORE sg13_hv_pmos w=800u l=0.5u ng=40 ; two thirds of the pass width
+XSP GATE EN PRE VSTORE sg13_hv_pmos w=2u l=0.5u ; switch, high gate levels
+XSN GATE ENB PRE VSS sg13_hv_nmos w=2u l=0.5u ; switch, pulls a low gate up after a burst
+
+* slew assist
+* XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than
+* about 50 mV below VREF2, and the gate is then pulled down through XNL.
+XPA DETECT MIRROR VSTORE VSTORE sg13_hv_pmos w=40u l=1u ng=2 ; copy of XM5
+XNA DETECT NBIAS VSS VSS sg13_hv_nmos w=8u l=1u ; trips at about a fifth of the tail
+XPI ASSIST DETECT VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ; inverter
+XNI ASSIST DETECT VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
+XNS GATE ASSIST ASSIST_D VSS sg13_hv_nmos w=4u l=0.5u ; switch
+XNL ASSIST_D NBIAS ASSIST_S VSS sg13_hv_nmos w=25u l=0.5u ; limits the assist to a few uA
+XNE ASSIST_S EN VSS VSS sg13_hv_nmos w=4u l=0.5u ; off in sleep
+
 .ends ldo
