@@ -1,7 +1,77 @@
 * Reference and ready detector
 .subckt reference VSTORE VREF VREF2 PBIAS RDY VSS
-R1 VREF VSS 1meg
-R2 VREF2 VSS 1meg
-R3 PBIAS VSS 1meg
-R4 RDY VSS 1meg
+
+* core mirror
+* Every mirror unit is 2/10 um, so each leg is a whole number of core units.
+XP1a NG PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; unit, about 5 nA at tt, long for low CLM at a 1.8 V node
+XP1b NG PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; second unit
+XP2a PG PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; diode, same unit
+XP2b PG PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; second unit
+
+* core NMOS, 1 to 8, weak inversion
+XN1a NG NG VSS VSS sg13_hv_nmos w=2u l=5u ; unit, W/L 0.4 keeps 5 nA in weak inversion
+XN1b NG NG VSS VSS sg13_hv_nmos w=2u l=5u ; second unit
+XN2a PG NG RS VSS sg13_hv_nmos w=16u l=5u ng=4 ; eight units, n UT ln 8 across RC
+XN2b PG NG RS VSS sg13_hv_nmos w=16u l=5u ng=4 ; eight units
+XRc RS VSS VSS rhigh w=0.5u l=1700u ; 5 MOhm, about 11 nA a branch at tt
+
+* VBE leg
+XPq1 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit each
+XPq2 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XQ VBE VBE VSS VSS npn13G2 Nx=1 ; about 30 nA with the leg currents, VBE near 0.57 V
+XCbe VBE VSS cap_cmim w=10u l=10u ; 150 fF, holds VBE against leg steps
+
+* VREF leg, 0.36 of VBE plus PTAT
+* RA and RB were solved for 0.400 V and zero slope at 27 C at tt, with the rhigh
+* temperature coefficient included, so they move together in any change.
+XPr1 VREF PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; four units, 21 nA
+XPr2 VREF PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPr3 VREF PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPr4 VREF PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XRa VREF VBE VSS rhigh w=0.5u l=6721u ; 19.9 MOhm to VBE
+XRb VREF VSS VSS rhigh w=0.5u l=4339u ; 12.8 MOhm to ground
+XCr VREF VSS cap_cmim w=8u l=8u ; 96 fF, small because the rhigh body already filters and start-up must settle in 50 us
+
+* VREF2 leg, 0.73 of VBE plus PTAT
+XPs1 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; eight units, 43 nA
+XPs2 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPs3 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPs4 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPs5 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPs6 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPs7 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XPs8 VREF2 PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
+XRa2 VREF2 VBE VSS rhigh w=0.5u l=3364u ; 10.0 MOhm to VBE
+XRb2 VREF2 VSS VSS rhigh w=0.5u l=12258u ; 36.2 MOhm to ground
+XCr2 VREF2 VSS cap_cmim w=10u l=10u ; 150 fF, small because its rhigh body is 1.5 pF and VREF2 pulls VBE while it settles
+
+* PBIAS, 10 nA into one 1/5 um unit
+* PBIAS has its own diode so that the enable steps in the comparator and the LDO
+* never reach the core gate.
+XNb1 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core NMOS unit each
+XNb2 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u
+XPb PBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; the unit that the other blocks copy
+XCpb VSTORE PBIAS cap_cmim w=36u l=36u ; 1.9 pF to the node, so PBIAS follows a 200 mV/us fall
+
+* start-up
+* ALIVE is pulled up by a copy of the core current against an off device. While the
+* core is dead ALIVE stays low and START pulls the core gate down.
+XPal ALIVE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
+XNal ALIVE VSS VSS VSS sg13_hv_nmos w=0.5u l=10u ; off, leakage only
+XCal ALIVE VSS cap_cmim w=5u l=5u ; 37 fF, holds ALIVE low on a fast ramp
+XPiv START ALIVE VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current
+XNiv START ALIVE VSS VSS sg13_hv_nmos w=0.5u l=4u
+XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=20u ; about 3 uA kick, weak enough to limit the overshoot
+
+* ready timer
+* The timer runs from the core current, so RDY comes about 45 us (tt) after the core
+* starts, once VREF has settled through its overshoot.
+XPt TIMER PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
+XNt TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while the core is dead
+XCt TIMER VSS cap_cmim w=20u l=20u ; 600 fF
+XPi1 RDYB TIMER VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current on the slow edge
+XNi1 RDYB TIMER VSS VSS sg13_hv_nmos w=0.5u l=4u
+XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives the buffer NAND and 10 fF of wire
+XNi2 RDY RDYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
 .ends reference
