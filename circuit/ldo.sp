@@ -25,15 +25,17 @@ XM1 D1 FB TAIL VSS sg13_hv_nmos w=8u l=0.5u ng=2 ; small for the VREF2 kick
 XM2 D2 VREF2 TAIL VSS sg13_hv_nmos w=8u l=0.5u ng=2 ; small for the VREF2 kick
 XM3 MIRROR CASC D1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; low density, small VGS
 XM4 GATE CASC D2 VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; keeps the gate swing off VREF2
-XM5 MIRROR MIRROR VSTORE VSTORE sg13_hv_pmos w=40u l=1u ng=2 ; wide for a low VSG at a 1.1 V node
-XM6 GATE MIRROR VSTORE VSTORE sg13_hv_pmos w=40u l=1u ng=2 ; matches XM5
+XM5 MIRROR MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.5u ng=2 ; low VSG at a 1.1 V node, short to keep the mirror pole far above the crossover
+XM6 GATE MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.5u ng=2 ; matches XM5
 
 * pass device
-XMP VOUT GATE VSTORE VSTORE sg13_hv_pmos w=1200u l=0.5u ng=60 ; 200 uA at VSD 0.3 V, ss_cold
+XMP VOUT GATE VSTORE VSTORE sg13_hv_pmos w=280u l=0.5u ng=14 ; 200 uA at VSD 0.3 V with the gate 130 mV over the amplifier floor, ss_cold
 
 * compensation and output capacitor
-XRZ GATE ZERO VSS rppd w=0.5u l=30u ; about 16 kOhm, zero near the output pole at 20 uA
-XCC ZERO VOUT cap_cmim w=36u l=36u ; 1.9 pF Miller capacitor
+* Keep XRZ near 1/gm of the input pair or below. A larger value lifts the 200 uA loop gain to a shelf
+* near 0 dB past the zero, and the crossover then runs out to the gate pole.
+XRZ GATE ZERO VSS rppd w=0.5u l=33u ; about 17 kOhm, zero near the output pole at 20 uA
+XCC ZERO VOUT cap_cmim w=29.4u l=29.4u ; 1.3 pF, crossover over 4 MHz with 7 nA PBIAS at ss_cold
 XCO VOUT VSS cap_cmim w=81.6u l=81.6u ; 10 pF
 
 * output pull-down in sleep
@@ -42,14 +44,14 @@ XPD VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ; sinks the pass leakage
 * pass-gate pre-bias
 * While off, the kept-alive tail flows from the replica through XM4 and XM2, so the pass device
 * idles at about 1.7 times the tail current.
-XPR PRE PRE VSTORE VSTORE sg13_hv_pmos w=800u l=0.5u ng=40 ; two thirds of the pass width
+XPR PRE PRE VSTORE VSTORE sg13_hv_pmos w=188u l=0.5u ng=9 ; two thirds of the pass width
 XSP GATE EN PRE VSTORE sg13_hv_pmos w=2u l=0.5u ; switch, high gate levels
 XSN GATE ENB PRE VSS sg13_hv_nmos w=2u l=0.5u ; switch, pulls a low gate up after a burst
 
 * slew assist
 * XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than
 * about 50 mV below VREF2, and the gate is then pulled down through XNL.
-XPA DETECT MIRROR VSTORE VSTORE sg13_hv_pmos w=40u l=1u ng=2 ; copy of XM5
+XPA DETECT MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.5u ng=2 ; copy of XM5
 XNA DETECT NBIAS VSS VSS sg13_hv_nmos w=8u l=1u ; trips at about a fifth of the tail
 XPI ASSIST DETECT VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ; inverter
 XNI ASSIST DETECT VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter

@@ -1,6 +1,7 @@
 * LDO block loop gain and off current
 
 .param iload=200u
+.param ipb=10n
 .csparam iload_a={iload}
 
 * node held at vdd, read through an ammeter
@@ -14,9 +15,9 @@ Vref2 rsrc 0 0.8
 Rref2 rsrc vref2 15meg
 Cref2 vref2 0 2p
 
-* PBIAS from one unit carrying 10 nA, decoupled to the node
+* PBIAS from one unit carrying ipb, decoupled to the node
 XPB pbias pbias vnode vnode sg13_hv_pmos w=1u l=5u
-Ipb pbias 0 10n
+Ipb pbias 0 {ipb}
 Xpb vnode pbias cap_cmim w=36.5u l=36.5u
 
 * enable on at the operating point, off from 10 us in the transient
@@ -49,7 +50,14 @@ let vref2_op = v(vref2)
 let iq_ua = (i(Vsense) - iload_a) * 1e6
 echo "vout = $&vout_op"
 echo "vref2 = $&vref2_op"
+let vgate_op = v(x1.gate)
+let vsg_pass = v(vstore) - vgate_op
 echo "iq_ua = $&iq_ua"
+echo "vgate_pass = $&vgate_op"
+echo "vsg_pass = $&vsg_pass"
+let offset_op = vref2_op - vout_op
+set offset_op = "$&offset_op"
+set vgate_op = "$&vgate_op"
 
 * take the loop gain T = -vout/fb
 ac dec 40 10 1g
@@ -65,11 +73,22 @@ echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&dc_gain_db"
 
-* switch EN off and average the node current late
+* find the amplifier output floor
+* Step FB below VOUT, so the loop raises VOUT and pulls the gate down while the amplifier keeps its
+* inputs at VREF2. The floor is the gate level where the input error has grown by 10 mV.
+save v(x1.gate) v(fb) v(vref2)
+dc Vprobe 0 -1.2 -2m
+let input_error = v(vref2) - v(fb) - ($offset_op)
+meas dc gate_floor find v(x1.gate) when input_error=0.01 rise=1
+let floor_margin_mv = ($vgate_op - gate_floor) * 1e3
+echo "gate_floor = $&gate_floor"
+echo "floor_margin_mv = $&floor_margin_mv"
+
+* switch EN off, then average the node current late in 4 ms of sleep
 save i(Vsense) v(vout)
-tran 20n 600u 0 1u
-meas tran idd_off avg i(Vsense) from=500u to=600u
-meas tran vout_off find v(vout) at=600u
+tran 20n 4m 0 1u
+meas tran idd_off avg i(Vsense) from=3.5m to=4m
+meas tran vout_off find v(vout) at=4m
 let idd_off_na = idd_off * 1e9
 let vout_off_mv = vout_off * 1e3
 echo "idd_off_na = $&idd_off_na"

@@ -1,6 +1,7 @@
 * LDO block start on a falling node
 
 .param iload=200u
+.param ipb=10n
 * Stop when the node is near 1.2 V, counting about 6 uA of quiescent current.
 .csparam tstop={1u + 0.44n / (iload + 6u)}
 .csparam tend={0.999u + 0.44n / (iload + 6u)}
@@ -17,9 +18,9 @@ Vref2 rsrc 0 0.8
 Rref2 rsrc vref2 15meg
 Cref2 vref2 0 2p
 
-* PBIAS from one unit carrying 10 nA, decoupled to the node
+* PBIAS from one unit carrying ipb, decoupled to the node
 XPB pbias pbias vstore vstore sg13_hv_pmos w=1u l=5u
-Ipb pbias 0 10n
+Ipb pbias 0 {ipb}
 Xpb vstore pbias cap_cmim w=36.5u l=36.5u
 
 * enable at 1 us, EN at the node level
