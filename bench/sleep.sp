@@ -14,7 +14,7 @@ Bload vout 0 I = 20u * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh
 .save v(vstore) v(en) v(vout) i(Vsense)
 
 .control
-tran 50n 4m 0 5u
+tran 50n 4m 0 1u
 meas tran idd avg i(Vsense) from=3.5m to=4m
 meas tran vout_late find v(vout) at=4m
 meas tran en_late max v(en) from=200u to=4m

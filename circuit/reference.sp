@@ -18,7 +18,9 @@ XRc RS VSS VSS rhigh w=0.5u l=1700u ; 5 MOhm, about 11 nA a branch at tt
 * VBE leg
 XPq1 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit each
 XPq2 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
-XQ VBE VBE VSS VSS npn13G2 Nx=1 ; about 30 nA with the leg currents, VBE near 0.57 V
+XQ VBE VBE VSS VSS npn13G2 Nx=1 selft=0 ; about 30 nA with the leg currents, VBE near 0.57 V
+* Self-heating is off because its thermal node stalls the timestep at nanoamps and a
+* few nanowatts cannot heat the device.
 XCbe VBE VSS cap_cmim w=10u l=10u ; 150 fF, holds VBE against leg steps
 
 * VREF leg, 0.36 of VBE plus PTAT
@@ -52,6 +54,13 @@ XNb1 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core NMOS unit each
 XNb2 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u
 XPb PBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; the unit that the other blocks copy
 XCpb VSTORE PBIAS cap_cmim w=36u l=36u ; 1.9 pF to the node, so PBIAS follows a 200 mV/us fall
+
+* PBIAS boost until ready
+* PBIAS carries about 3.5 pF with its loads, which 10 nA takes over 100 us to pull
+* down from the node. Eight more units sink until RDY rises, so the comparator is
+* biased before the buffer listens to it.
+XNbs PBIAS NG BOOST VSS sg13_hv_nmos w=16u l=5u ; eight core units, about 45 nA
+XNbw BOOST RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u ; switch, on while RDY is low
 
 * start-up
 * ALIVE is pulled up by a copy of the core current against an off device. While the
