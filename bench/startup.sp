@@ -16,7 +16,8 @@ Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 X1 vstore vout en 0 yelgate
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
-.include bench/core_nodeset.inc
+* running point of the reference core
+.nodeset v(x1.xref.pg)={vdd - 0.65} v(x1.xref.ng)=0.47 v(x1.xref.rs)=0.08 v(x1.xref.vbe)=0.57 v(x1.vref)=0.4 v(x1.vref2)=0.8 v(x1.pbias)={vdd - 0.65} v(x1.xref.alive)={vdd} v(x1.xref.start)=0 v(x1.xref.timer)={vdd} v(x1.xref.rdyb)=0 v(x1.rdy)={vdd}
 
 .save v(vstore) v(en) v(x1.vref)
 
