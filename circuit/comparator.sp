@@ -10,24 +10,42 @@ XMt0a tail PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; unit, 10 nA
 XMt0b tail PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; second unit, 20 nA keeps the slow-ramp lag near 1 mV
 
 * add burst legs
-* The switches sit at the leg sources, so the EN edge stays off the tail node.
+* The switches sit at the leg sources, so the EN edge stays off the tail node. Ten
+* legs give about 5 uA at 10 nA of bias, which at ss_cold is what a 200 mV/us fall
+* through Vlow needs.
 XMts1 ts1 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt1 tail PBIAS ts1 VSTORE sg13_hv_pmos w=10u l=1u ; about 65 units
+XMt1 tail PBIAS ts1 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
 XMts2 ts2 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt2 tail PBIAS ts2 VSTORE sg13_hv_pmos w=10u l=1u ; about 65 units
+XMt2 tail PBIAS ts2 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
 XMts3 ts3 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt3 tail PBIAS ts3 VSTORE sg13_hv_pmos w=10u l=1u ; about 65 units
+XMt3 tail PBIAS ts3 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
 XMts4 ts4 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt4 tail PBIAS ts4 VSTORE sg13_hv_pmos w=10u l=1u ; about 65 units
+XMt4 tail PBIAS ts4 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
 XMts5 ts5 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt5 tail PBIAS ts5 VSTORE sg13_hv_pmos w=10u l=1u ; about 65 units
+XMt5 tail PBIAS ts5 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMts6 ts6 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
+XMt6 tail PBIAS ts6 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMts7 ts7 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
+XMt7 tail PBIAS ts7 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMts8 ts8 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
+XMt8 tail PBIAS ts8 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMts9 ts9 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
+XMt9 tail PBIAS ts9 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMts10 ts10 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
+XMt10 tail PBIAS ts10 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+
+* hold PBIAS to the node
+* At the rising EN edge the leg sources jump to the node and pull PBIAS up through the
+* leg gates. Without this capacitor PBIAS rises 26 mV at ss_cold and the burst current
+* falls by half for several microseconds.
+XCpb VSTORE PBIAS cap_cmim w=36u l=36u ; 1.9 pF, holds the EN-edge step on PBIAS near 10 mV
 
 * input pair, output on D1
 Xpair tail INP INN d1 d2 input_pair
 
 * mirror load
-XMn2 d2 d2 VSS VSS sg13_hv_nmos w=16u l=4u ; weak inversion, low VGS for pair headroom, area for matching
-XMn1 d1 d2 VSS VSS sg13_hv_nmos w=16u l=4u ; matches diode
+XMn2 d2 d2 VSS VSS sg13_hv_nmos w=16u l=1u ; low VGS and small gate load for a fast mirror, 16 um2 for matching
+XMn1 d1 d2 VSS VSS sg13_hv_nmos w=16u l=1u ; matches diode
 
 * clamp D1 and D2 in a burst
 * The clamps are symmetric, so they do not move the balance point. Each has its own
@@ -47,9 +65,11 @@ XMn3 OUT d1 VSS VSS sg13_hv_nmos w=2u l=0.5u ; short and narrow, light load on D
 XMpl OUT pr VSTORE VSTORE sg13_hv_pmos w=4u l=1u ; twice the diode, as Mn3 is twice its replica
 
 * cancel the INN kick
-* When EN rises the tail node rises and node pr falls by a similar log step, so this
-* capacitor returns the charge that the pair gate takes from INN. Tuned on the
-* block testbench at tt, ss_cold and ff_hot.
-XCk INN pr cap_cmim w=4.4u l=4.4u ; 29 fF, sized against the pair gate charge
+* When EN rises, the tail steps up by about 0.2 V and the INN gate pushes about 8 fC
+* into VREF. enl falls by the whole node at the same edge and takes it back. A PMOS
+* gate is used, not cap_cmim, so that the cancelling charge follows the gate oxide
+* of the pair at the corners. Never tie this to a node that follows VSTORE in a
+* burst: a 200 mV/us fall through 29 fF puts 6 nA into VREF.
+XMk enl INN enl enl sg13_hv_pmos w=1.6u l=1u ; gate charge over a 1.6 V edge matches the pair kick at tt
 
 .ends comparator

@@ -40,6 +40,12 @@ XRb12 b11 VSTORE VSS rhigh w=0.5u l=31u ; same unit
 XCb2 b8 TAPL cap_cmim w=6u l=6u ; 55 fF, TAPL body, mux and SENSE
 XCb3 VSTORE b8 cap_cmim w=7u l=7u ; 75 fF, adds two boundaries
 
+* carry the comparator gate load
+* The input pair holds about 75 fF from SENSE to its tail, which stays put while SENSE
+* falls. Half that value from the node to TAPL supplies the charge, as the node falls
+* three times faster than TAPL and the capacitor sees two thirds of that.
+XCt VSTORE TAPL cap_cmim w=4.9u l=4.9u ; 37 fF, half the pair gate load
+
 * burst switch at the ground end
 * With EN low the string floats at VSTORE, so TAPL starts high when EN rises.
 XMb bot EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; about 0.4 kOhm at 1.2 V, under 0.12% on the TAPL ratio
@@ -47,6 +53,6 @@ XMb bot EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; about 0.4 kOhm at 1.2 V, un
 * tap multiplexer
 * Both switches are NMOS because a PMOS does not turn on at the tap voltages (0.3 to 0.6 V).
 XMh SENSE ENB TAPH VSS sg13_hv_nmos w=2u l=0.45u ; gate drive at least 0.7 V, only gate load behind it
-XMl SENSE EN TAPL VSS sg13_hv_nmos w=2u l=0.45u ; same as TAPH switch
+XMl SENSE EN TAPL VSS sg13_hv_nmos w=4u l=0.45u ; twice the TAPH switch, halves the TAPL resistance at ss_cold and a 1.13 V node
 
 .ends divider

@@ -13,7 +13,7 @@ Ren ensrc en 1k
 Renb enbsrc enb 1k
 X1 node en enb sense 0 divider
 Xw_sense sense 0 cparasitic c=5f
-Xin_sense sense 0 cparasitic c=20f
+Xin_sense sense 0 cparasitic c=75f
 
 * ramp a sleeping node up through Vhigh at 4 mV/us
 Vnode2 nsrc2 0 pwl(0 1.5 20u 1.5 70u 1.7 90u 1.7)
@@ -22,7 +22,7 @@ Ren2 0 en2 1k
 Renb2 node2 enb2 1k
 X2 node2 en2 enb2 sense2 0 divider
 Xw_sense2 sense2 0 cparasitic c=5f
-Xin_sense2 sense2 0 cparasitic c=20f
+Xin_sense2 sense2 0 cparasitic c=75f
 
 .save v(node) v(sense) v(node2) v(sense2) i(Vnode)
 
