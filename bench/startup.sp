@@ -5,6 +5,7 @@
 .param ramp=1m
 .param iload=20u
 .csparam read_at={ramp + 50u}
+.csparam hold_end={ramp + 250u}
 .csparam max_step={ramp / 1000 + 50n}
 
 * node ramped from zero to vdd
@@ -16,8 +17,9 @@ X1 vstore vout en 0 yelgate
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
 * running copy, node held at vdd from the start
-* Its core starts at the running point, so it gives the running VREF however the
-* start-up circuit behaves. A DC operating point does not converge here.
+* Its core starts near the running point, so it gives the running VREF however the
+* start-up circuit behaves, and it is read 250 us after the start so that its legs
+* have settled. A DC operating point does not converge here.
 Vhold hsrc 0 {vdd}
 Rhold hsrc vhold 100
 Xstore2 vhold 0 cap_cmim w=856.3u l=856.3u
@@ -33,9 +35,9 @@ set wr_vecnames
 option numdgt=7
 
 * ramp from zero and read both references 50 us after it
-tran 10n $&read_at 0 $&max_step uic
+tran 10n $&hold_end 0 $&max_step uic
 meas tran vref_late find v(x1.vref) at=$&read_at
-meas tran vref_op find v(x2.vref) at=$&read_at
+meas tran vref_op find v(x2.vref) at=$&hold_end
 let vref_ratio = vref_late / vref_op
 echo "vref_ratio = $&vref_ratio"
 wrdata startup.dat v(vstore) v(en)

@@ -59,7 +59,7 @@ XCpb VSTORE PBIAS cap_cmim w=36u l=36u ; 1.9 pF to the node, so PBIAS follows a 
 * PBIAS carries about 3.5 pF with its loads, which 10 nA takes over 100 us to pull
 * down from the node. Eight more units sink until RDY rises, so the comparator is
 * biased before the buffer listens to it.
-XNbs PBIAS NG BOOST VSS sg13_hv_nmos w=16u l=5u ; eight core units, about 45 nA
+XNbs PBIAS NG BOOST VSS sg13_hv_nmos w=4u l=1.25u ; W/L of eight core units, about 45 nA, short to keep its gate charge off NG
 XNbw BOOST RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u ; switch, on while RDY is low
 
 * start-up
@@ -70,7 +70,7 @@ XNal ALIVE VSS VSS VSS sg13_hv_nmos w=0.5u l=10u ; off, leakage only
 XCal ALIVE VSS cap_cmim w=5u l=5u ; 37 fF, holds ALIVE low on a fast ramp
 XPiv START ALIVE VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current
 XNiv START ALIVE VSS VSS sg13_hv_nmos w=0.5u l=4u
-XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=20u ; about 3 uA kick, weak enough to limit the overshoot
+XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; about 2 uA kick, weak enough to limit the overshoot
 
 * ready timer
 * The timer runs from the core current, so RDY comes about 45 us (tt) after the core
@@ -79,7 +79,17 @@ XPt TIMER PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
 XNt TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while the core is dead
 XCt TIMER VSS cap_cmim w=20u l=20u ; 600 fF
 XPi1 RDYB TIMER VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current on the slow edge
-XNi1 RDYB TIMER VSS VSS sg13_hv_nmos w=0.5u l=4u
+XPh1 RDYB ROOM VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; NAND with the headroom detector
+XNi1 RDYB TIMER NAND1 VSS sg13_hv_nmos w=0.5u l=4u
+XNh1 NAND1 ROOM VSS VSS sg13_hv_nmos w=0.5u l=4u
+
+* comparator headroom detector
+* ROOM rises once a copy of the comparator pair, gated by VREF, can pass a PBIAS
+* unit against half of it. Below that node level the comparator output is not
+* defined, so RDY waits for ROOM as well as for the timer.
+XPd1 DSRC PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; one PBIAS unit, 10 nA
+XPd2 ROOM VREF DSRC VSTORE sg13_hv_pmos w=8u l=0.45u ; W/L as the pair's sleep density, small gate charge on VREF
+XNd ROOM NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core unit, about half of the PBIAS unit
 XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives the buffer NAND and 10 fF of wire
 XNi2 RDY RDYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
