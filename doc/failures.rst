@@ -60,16 +60,39 @@ help alone. The same run passes with a 1 us maximum step.
 Fix: ``selft=0`` on the npn13G2 (a few nanowatts cannot heat it) and a 1 us
 maximum step in every long bench.
 
-Timestep too small at the first enable edge
--------------------------------------------
+Timestep too small at the enable edges
+--------------------------------------
 
-The thresholds bench stopped with "Timestep too small" at the instant that the
-slow comparator output crossed the enable NAND threshold. The run passes with the
-comparator's EN input tied low, and with the enable buffer replaced by two
-inverters. Reltol, abstol, vntol, gmin, trtol, trap integration, a smaller maximum
-step and added node capacitances did not help. KLU helped in a reduced circuit
-but not in the whole one.
+The whole-circuit transient benches (thresholds, cycle, recharge, drift) stop with
+"Timestep too small" and name the reference npn13G2. On the thresholds ramp at tt
+the run stops at 4.385 ms, the instant that the falling comparator output reaches
+the threshold of the enable NAND, just before EN falls. The last accepted point is
+normal (every node within the rails, EN still high).
 
-Status: open. The comparator is being reworked for the corners, and its reworked
-version passes the reduced circuit. See signoff/pending for the rows that this
-blocks.
+What was run, and what it showed:
+
+* The last step tried is the minimum step divided by 8, which ngspice takes after
+  Newton fails to converge, so this is a Newton failure and not a step rejection.
+* An ideal diode in place of the npn13G2 fails as well, at 4.762 ms, and is named
+  instead. The npn and the diode are the only devices here with a current-based
+  convergence test, so the device at VBE is blamed whatever fails.
+* The run completes, with EN falling at 4.4056 ms, when the LDO and the load are
+  both removed. Every variant that keeps the LDO fails at the EN fall, including
+  the LDO held off.
+* These left the failure exactly in place: KLU, device bypass off, 1e-17 F on every
+  node, the clamp supplies of the comparator tied to the node, an ideal VREF2 and
+  PBIAS for the LDO. These moved it or made it worse: reltol 1e-3 and 1e-5, abstol
+  1e-9 to 1e-15, vntol, gmin, rshunt 1e12 and 1e14, trtol, chgtol, pivtol and
+  pivrel, itl4, trap integration, maximum steps of 1 us, 0.2 us, 0.1 us and
+  0.05 us, selft=0 and the five-terminal npn with its thermal node grounded,
+  added capacitance on the buffer and comparator nodes, and splitting the long
+  rhigh resistors into 560 um units.
+* ``method=gear maxord=1`` (now in signoff/yelgate.toml) let one cycle run get
+  through its first enable and disable edges, and the reworked comparator moved
+  the thresholds failure from the rising edge to the falling one.
+* The enable buffer alone, with a slowly ramped input, runs cleanly.
+* Runs that pass the first enable edge show a double EN edge there: EN rises,
+  falls about 8 ns later and rises again about 11 ns after that. This also appears
+  without the LDO. It was not investigated further.
+
+Status: open. The rows that need these benches stand in signoff/pending.

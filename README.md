@@ -1,23 +1,50 @@
 # Yelgate
 
-Yelgate is a storage-capacitor supervisor with a gated 0.8 V LDO in IHP SG13G2. It watches a 1.1 nF storage node, enables the LDO and the load when the node rises through 1.60 V and releases them at 1.20 V, untrimmed.
+Yelgate is a storage-capacitor supervisor with a gated 0.8 V LDO for battery-less harvesting tags, in IHP SG13G2. It watches a 1.1 nF storage node (VSTORE), which is also its only supply. When the node rises through Vhigh (1.60 V) it asserts EN, which starts the LDO and the load. When the node falls to Vlow (1.20 V) it releases EN. Both thresholds are untrimmed, and the IP sleeps at about 210 nA.
 
-## Status
+```
+            VSTORE (1.1 to 1.8 V, the only supply)
+   ┌────────────┬──────────────┬──────────────┬──────────────┐
+┌──┴────────┐ ┌─┴──────────┐ ┌─┴──────────┐ ┌─┴───────────┐ ┌┴─────────┐
+│ reference │ │ divider    │ │ comparator │ │enable_buffer│ │ ldo      │
+│ VREF  ────┼─┼────────────┼►│ INN        │ │ NAND(OUT,   │ │          │
+│ VREF2 ────┼─┼────────────┼─┼────────────┼─┼─────────────┼►│ 5T amp + ├──► VOUT
+│ PBIAS ────┼─┼────────────┼►│ bias       │ │   RDY)      │ │ hv PMOS  │
+│ RDY   ────┼─┼────────────┼─┼────────────┼►│ inverters   │ │ pass     │
+└───────────┘ │ SENSE ─────┼►│ INP   OUT ─┼►│ EN, ENB ────┼►│ enable   ├──► EN (load)
+              └─────▲──────┘ └─────▲──────┘ └──────┬──────┘ └──────────┘
+                    └── EN, ENB ───┴───────────────┘
+```
 
-The design is a first cut in progress. The divider and the enable buffer are transistor circuits with block testbenches (run at tt, and the buffer at ss_cold with a 1.0 V node). The comparator and its input pair are written but not yet simulated. The reference and the LDO are still resistor placeholders, so no whole-circuit figure exists yet. Every open item is listed in signoff/pending.
+The reference is a subthreshold beta multiplier whose PTAT current is summed in rhigh legs with a divided VBE of a diode-connected npn13G2, giving VREF (0.40 V) for the comparator and VREF2 (0.80 V) for the LDO. Its RDY output holds EN low until the core has run for about 50 us (tt) and the comparator pair has headroom. The divider taps a 20 MOhm sleep string at 1/4 (Vhigh = 4 VREF) and an EN-switched 1.2 MOhm burst string at 1/3 (Vlow = 3 VREF). Every block is a hand-written SPICE subcircuit in circuit/, with a testbench in bench/block/.
 
-| Block figure (schematic, `signoff sim`, tt) | Value |
-|---|---|
-| divider burst ratio (TAPL over node) | 0.33338 |
-| divider tracking on a 200 mV/us fall, node-referred | -0.07 mV |
-| enable buffer delay, rise and fall | 2.2 ns, 2.7 ns |
-| enable buffer delay at ss_cold, 1.0 V node | 7.4 ns, 8.7 ns |
+## Results
+
+All figures below are from the schematic (no block is drawn yet), from `signoff sim signoff/yelgate.toml BENCH --corner CORNER` on the netlists in circuit/ as committed. The whole-circuit rows that are not listed here are open in signoff/pending.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Sleep current, node at 1.4 V | 211 nA | | | sleep |
+| Sleep current, node at 1.4 V, 70 C | 255 nA | | | sleep |
+| VOUT 4 ms into sleep | 0.016 mV | | | sleep |
+| LDO output, 20 to 200 uA, node 1.1 to 1.8 V | 0.797 to 0.802 V | 0.796 to 0.801 V | 0.803 to 0.808 V | ldo |
+| LDO phase margin, same points | 64 to 81 deg | 73 to 114 deg | 51 to 56 deg | ldo |
+| VREF 50 us after a 1 us ramp, over its running value | 1.004 | 1.005 | 1.001 | startup |
+| EN edges below a 1.45 V node, 1 us and 1 ms ramps | 0 | 0 | 0 | startup |
+| VREF, node at vdd | 0.3999 V | 0.3986 V | 0.4034 V | block_reference |
+| Reference current, node at vdd | 109 nA | 74 nA | 186 nA | block_reference |
+| Threshold path lag at Vlow, 200 mV/us, node-referred | 15.8 mV | 21.2 mV | 9.2 mV | block_threshold_path |
+| LDO settling after enable, 200 uA | 359 ns | 442 ns | 333 ns | block_ldo_start |
+
+The whole charge-and-burst cycle and the slow-ramp thresholds do not complete yet: ngspice stops with "timestep too small" near the enable edges (doc/failures.rst). Their rows, the model and the layout are open items in signoff/pending.
 
 ## Tools
 
-The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The project needs the `signoff` command, ngspice with the kit's OSDI models, and the IHP SG13G2 PDK under PDK_ROOT. `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the charge-and-burst cycle at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the unit tests, `signoff run` and the open items |
+
+CI (`.ci/run`) installs make, patch and python3-venv where they are missing, puts numpy, scipy, pytest and matplotlib into a venv outside the clone, and runs `make test`.
