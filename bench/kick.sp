@@ -30,7 +30,7 @@ Xw_enb enb 0 cparasitic c=40f
 Xw_vout vout 0 cparasitic c=20f
 
 * running point of the reference core
-.nodeset v(xref.pg)={vdd - 0.65} v(xref.ng)=0.47 v(xref.rs)=0.08 v(xref.vbe)=0.57 v(vref)=0.4 v(vref2)=0.8 v(pbias)={vdd - 0.65} v(xref.alive)={vdd} v(xref.start)=0 v(xref.timer)={vdd} v(xref.rdyb)=0 v(rdy)={vdd}
+.nodeset v(xref.pg)={vdd - 0.65} v(xref.ng)=0.47 v(xref.rs)=0.08 v(xref.vbe)=0.57 v(vref)=0.4 v(vref2)=0.8 v(pbias)={vdd - 0.65} v(xref.alive)={vdd} v(xref.start)=0 v(xref.timer)={vdd} v(xref.rdyb)=0 v(rdy)={vdd} v(xref.room)={vdd} v(xref.nand1)=0
 
 .save v(vref) v(vref2) v(en)
 

@@ -8,9 +8,9 @@ Vnode nsrc 0 {vdd}
 Rnode nsrc vstore 100
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
-* reference, buffer forced on, regulator
+* reference, buffer forced on past RDY, regulator
 Xref vstore vref vref2 pbias rdy 0 reference
-Xbuf vstore vstore rdy en enb 0 enable_buffer
+Xbuf vstore vstore vstore en enb 0 enable_buffer
 Xldo vstore vref2 pbias en enb fb vout 0 ldo
 
 * loop broken at the feedback gate
@@ -28,7 +28,7 @@ Xw_vout vout 0 cparasitic c=20f
 Bload vout 0 I = {iload} * tanh(max(v(vout), 0) / 0.05)
 
 * running point of the reference core
-.nodeset v(xref.pg)={vdd - 0.65} v(xref.ng)=0.47 v(xref.rs)=0.08 v(xref.vbe)=0.57 v(vref)=0.4 v(vref2)=0.8 v(pbias)={vdd - 0.65} v(xref.alive)={vdd} v(xref.start)=0 v(xref.timer)={vdd} v(xref.rdyb)=0 v(rdy)={vdd}
+.nodeset v(xref.pg)={vdd - 0.65} v(xref.ng)=0.47 v(xref.rs)=0.08 v(xref.vbe)=0.57 v(vref)=0.4 v(vref2)=0.8 v(pbias)={vdd - 0.65} v(xref.alive)={vdd} v(xref.start)=0 v(xref.timer)={vdd} v(xref.rdyb)=0 v(rdy)={vdd} v(xref.room)={vdd} v(xref.nand1)=0
 
 .control
 op
