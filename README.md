@@ -35,8 +35,11 @@ All figures below are from the schematic (no block is drawn yet), from `signoff 
 | Reference current, node at vdd | 109 nA | 74 nA | 186 nA | block_reference |
 | Threshold path lag at Vlow, 200 mV/us, node-referred | 15.8 mV | 21.2 mV | 9.2 mV | block_threshold_path |
 | LDO settling after enable, 200 uA | 359 ns | 442 ns | 333 ns | block_ldo_start |
+| Vhigh on a 0.1 mV/us rise, at 0 C and 70 C | 1.6032 V, 1.6039 V | | 1.6114 V, 1.6124 V | drift |
+| VOUT just before a second burst, after a 4 ms recharge | 0.015 mV | | 0.088 mV | recharge |
+| Highest VOUT in that second burst | 0.805 V | | 0.829 V | recharge |
 
-The whole charge-and-burst cycle and the slow-ramp thresholds do not complete yet: ngspice stops with "timestep too small" near the enable edges (doc/failures.rst). Their rows, the model and the layout are open items in signoff/pending.
+The drift and recharge benches run the whole IP through its enable edges, and the drift bench gives Vhigh on the slow ramp (ff_hot there means ff MOS with bcs passives, at 0 C and 70 C). The charge-and-burst cycle and the thresholds bench do not complete yet, because ngspice stops with "timestep too small" near an enable edge (doc/failures.rst), and ss_cold stops the same way in drift and recharge. Their rows, the model and the layout are open items in signoff/pending.
 
 ## Tools
 
