@@ -35,7 +35,7 @@ set wr_vecnames
 option numdgt=7
 
 * ramp from zero and read both references 50 us after it
-tran 10n $&hold_end 0 $&max_step uic
+tran 10n $&hold_end 0 $&max_step
 meas tran vref_late find v(x1.vref) at=$&read_at
 meas tran vref_op find v(x2.vref) at=$&hold_end
 let vref_ratio = vref_late / vref_op

@@ -14,31 +14,25 @@ XMt0b tail PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; second unit, 20 nA keeps
 * legs give about 5 uA at 10 nA of bias, which at ss_cold is what a 200 mV/us fall
 * through Vlow needs.
 XMts1 ts1 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt1 tail PBIAS ts1 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt1 tail PBIAS ts1 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts2 ts2 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt2 tail PBIAS ts2 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt2 tail PBIAS ts2 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts3 ts3 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt3 tail PBIAS ts3 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt3 tail PBIAS ts3 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts4 ts4 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt4 tail PBIAS ts4 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt4 tail PBIAS ts4 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts5 ts5 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt5 tail PBIAS ts5 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt5 tail PBIAS ts5 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts6 ts6 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt6 tail PBIAS ts6 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt6 tail PBIAS ts6 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts7 ts7 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt7 tail PBIAS ts7 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt7 tail PBIAS ts7 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts8 ts8 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt8 tail PBIAS ts8 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt8 tail PBIAS ts8 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts9 ts9 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt9 tail PBIAS ts9 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
+XMt9 tail PBIAS ts9 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 XMts10 ts10 enl VSTORE VSTORE sg13_hv_pmos w=10u l=0.4u ; wide switch, few mV drop
-XMt10 tail PBIAS ts10 VSTORE sg13_hv_pmos w=10u l=1u ; 50 units, L = 1 um limits the drain-induced droop as the node falls
-
-* hold PBIAS to the node
-* At the rising EN edge the leg sources jump to the node and pull PBIAS up through the
-* leg gates. Without this capacitor PBIAS rises 26 mV at ss_cold and the burst current
-* falls by half for several microseconds.
-XCpb VSTORE PBIAS cap_cmim w=36u l=36u ; 1.9 pF, holds the EN-edge step on PBIAS near 10 mV
+XMt10 tail PBIAS ts10 VSTORE sg13_hv_pmos w=5u l=0.5u ; 50 units in a quarter of the gate area, so PBIAS can follow a charging node
 
 * input pair, output on D1
 Xpair tail INP INN d1 d2 input_pair

@@ -4,9 +4,9 @@
 * bias legs switched by EN
 * Switch the legs at their drains. A switch at the sources leaves a node that only leakage defines
 * while off, and the operating point then fails to converge at 0 C.
-XP1 NBIAS_ON PBIAS VSTORE VSTORE sg13_hv_pmos w=32u l=5u ; 32 PBIAS units, 320 nA reference
+XP1 NBIAS_ON PBIAS VSTORE VSTORE sg13_hv_pmos w=16u l=2.5u ; 32 PBIAS units, 320 nA reference, half length to keep gate charge off PBIAS
 XS1 NBIAS ENB NBIAS_ON VSTORE sg13_hv_pmos w=2u l=0.5u ; switch
-XP2 CASC_ON PBIAS VSTORE VSTORE sg13_hv_pmos w=20u l=5u ; 20 units for the cascode bias
+XP2 CASC_ON PBIAS VSTORE VSTORE sg13_hv_pmos w=10u l=2.5u ; 20 units for the cascode bias
 XS2 CASC ENB CASC_ON VSTORE sg13_hv_pmos w=2u l=0.5u ; switch
 
 * keep-alive legs

@@ -47,16 +47,21 @@ XRa2 VREF2 VBE VSS rhigh w=0.5u l=3364u ; 10.0 MOhm to VBE
 XRb2 VREF2 VSS VSS rhigh w=0.5u l=12258u ; 36.2 MOhm to ground
 XCr2 VREF2 VSS cap_cmim w=10u l=10u ; 150 fF, small because its rhigh body is 1.5 pF and VREF2 pulls VBE while it settles
 
-* PBIAS, 10 nA into one 1/5 um unit
+* PBIAS, 10 nA a 1/5 um unit
 * PBIAS has its own diode so that the enable steps in the comparator and the LDO
 * never reach the core gate.
-XNb1 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core NMOS unit each
+* The diode carries two units, because a node charging at 7 mV/us drags the PBIAS
+* load capacitance up with it and the sink must stay ahead of that current.
+XNb1 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core NMOS unit each, 21 nA in all
 XNb2 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u
-XPb PBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; the unit that the other blocks copy
-XCpb VSTORE PBIAS cap_cmim w=36u l=36u ; 1.9 pF to the node, so PBIAS follows a 200 mV/us fall
+XNb3 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u
+XNb4 PBIAS NG VSS VSS sg13_hv_nmos w=2u l=5u
+XPb1 PBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; the unit that the other blocks copy
+XPb2 PBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; second unit
+XCpb VSTORE PBIAS cap_cmim w=10u l=10u ; 150 fF, the load gates already tie PBIAS to the node
 
 * PBIAS boost until ready
-* PBIAS carries about 3.5 pF with its loads, which 10 nA takes over 100 us to pull
+* PBIAS carries about 1.5 pF of load gates, which 21 nA takes tens of us to pull
 * down from the node. Eight more units sink until RDY rises, so the comparator is
 * biased before the buffer listens to it.
 XNbs PBIAS NG BOOST VSS sg13_hv_nmos w=4u l=1.25u ; W/L of eight core units, about 45 nA, short to keep its gate charge off NG
