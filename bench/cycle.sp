@@ -10,7 +10,7 @@ Vharvest hsrc 0 pwl(0 0 1u 2.0)
 Rharvest hsrc vstore {rharvest}
 
 * slow-fall source, open during the cycle
-Vfall fsrc 0 pwl(0 0 20u 1.45 100u 1.45 130u 1.75 150u 1.75 190u 1.32 2590u 1.08)
+Vfall fsrc 0 pwl(0 0 20u 1.45 100u 1.45 130u 1.75 150u 1.75 190u 1.32 310u 1.08)
 Rfall fsrc vstore {rfall}
 
 * storage capacitor, 1.1 nF
@@ -38,7 +38,7 @@ destroy all
 alterparam rharvest=1e12
 alterparam rfall=100
 reset
-tran 20n 2590u 0 2u
+tran 20n 310u 0 0.2u
 wrdata slowfall.dat v(vstore) v(en)
 .endc
 .end
