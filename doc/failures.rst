@@ -60,6 +60,31 @@ help alone. The same run passes with a 1 us maximum step.
 Fix: ``selft=0`` on the npn13G2 (a few nanowatts cannot heat it) and a 1 us
 maximum step in every long bench.
 
+Bias lost while the node charges
+-------------------------------
+
+In the cycle bench the node rises at 3 to 8 mV/us from the harvester. PBIAS had
+about 8 pF to the node (two 1.9 pF decoupling capacitors and the gates of the LDO
+and comparator bias devices), so the node dragged PBIAS up with about 50 nA against
+a 10 nA sink. At a 1.23 V node PBIAS sat 0.28 V below the node, the comparator and
+the headroom detector had no bias, and RDY did not rise.
+
+Fix: the decoupling capacitors were removed from the comparator and cut to 150 fF
+in the reference, the comparator burst legs went from 10/1 um to 5/0.5 um and the
+LDO bias mirrors from 32/5 and 20/5 um to 16/2.5 and 10/2.5 um, and the PBIAS diode
+carries two units (21 nA). The 20 uA cycle at tt then runs through, and sleep
+current rose from 211 to 221 nA at tt. The LDO phase margin at ff_hot and 200 uA
+fell from 51 to 49 degrees.
+
+Late disable and slow settling in the cycle
+-------------------------------------------
+
+The 20 uA cycle at tt (the first whole cycle that completes) enables at a 1.643 V
+node, releases EN at 1.1215 V against a static Vlow of 1.192 V, settles VOUT only
+after 9.4 us and is 40.9 mV from 0.800 V at worst. The threshold path alone lags by
+15.8 mV at tt, so the difference comes from the whole circuit. It was not
+investigated further, and the rows stand in signoff/pending.
+
 Timestep too small at the enable edges
 --------------------------------------
 
