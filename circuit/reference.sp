@@ -78,7 +78,7 @@ XNiv START ALIVE VSS VSS sg13_hv_nmos w=0.5u l=4u
 XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; about 2 uA kick, weak enough to limit the overshoot
 
 * ready timer
-* The timer runs from the core current, so RDY comes about 45 us (tt) after the core
+* The timer runs from the core current, so RDY comes about 50 us (tt) after the core
 * starts, once VREF has settled through its overshoot.
 XPt TIMER PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
 XNt TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while the core is dead
@@ -95,6 +95,8 @@ XNh1 NAND1 ROOM VSS VSS sg13_hv_nmos w=0.5u l=4u
 XPd1 DSRC PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; one PBIAS unit, 10 nA
 XPd2 ROOM VREF DSRC VSTORE sg13_hv_pmos w=8u l=0.45u ; W/L as the pair's sleep density, small gate charge on VREF
 XNd ROOM NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core unit, about half of the PBIAS unit
+
+* drive RDY
 XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives the buffer NAND and 10 fF of wire
 XNi2 RDY RDYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
