@@ -8,7 +8,7 @@ Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
 * blocks that EN switches, with the real buffer
 Xref vstore vref vref2 pbias rdy 0 reference
-Xdiv vstore en enb sense 0 divider
+Xdiv vstore en sense 0 divider
 Xcmp vstore sense vref pbias en out 0 comparator
 Xbuf vstore in rdy en enb 0 enable_buffer
 Xldo vstore vref2 pbias en enb vout vout 0 ldo

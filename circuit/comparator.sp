@@ -58,6 +58,14 @@ XMpr pr pr VSTORE VSTORE sg13_hv_pmos w=2u l=1u ; mirror diode, half of the outp
 XMn3 OUT d1 VSS VSS sg13_hv_nmos w=2u l=0.5u ; short and narrow, light load on D1
 XMpl OUT pr VSTORE VSTORE sg13_hv_pmos w=4u l=1u ; twice the diode, as Mn3 is twice its replica
 
+* hold OUT high once enabled
+* OUT crosses the buffer threshold slowly in sleep bias. When the burst legs and clamps come on,
+* D1 overshoots for a few ns before the mirror settles, and Mn3 pulled OUT back under the NAND
+* threshold, giving an 8 ns EN glitch. Half a microamp from one burst leg copy, on only in a burst,
+* outweighs that (about 0.1 uA) and is small against Mn3 at the disable edge.
+XMks kps enl VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u ; keeper switch, off in sleep
+XMkb OUT PBIAS kps VSTORE sg13_hv_pmos w=5u l=0.5u ; one burst leg, about 0.5 uA
+
 * cancel the INN kick
 * When EN rises, the tail steps up by about 0.2 V and the INN gate pushes about 8 fC
 * into VREF. enl falls by the whole node at the same edge and takes it back. A PMOS

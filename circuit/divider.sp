@@ -1,5 +1,5 @@
 * Threshold divider
-.subckt divider VSTORE EN ENB SENSE VSS
+.subckt divider VSTORE EN SENSE VSS
 
 * sleep string, TAPH at 3/12
 XRs1 VSS s1 VSS rhigh w=0.5u l=525u ; 1.7 MOhm unit, 20.4 MOhm string stays under 70 nA at 1.4 V
@@ -52,7 +52,12 @@ XMb bot EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; about 0.4 kOhm at 1.2 V, un
 
 * tap multiplexer
 * Both switches are NMOS because a PMOS does not turn on at the tap voltages (0.3 to 0.6 V).
-XMh SENSE ENB TAPH VSS sg13_hv_nmos w=2u l=0.45u ; gate drive at least 0.7 V, only gate load behind it
+* The TAPH switch takes its gate from a local inverter of EN, not from the buffer's ENB, which
+* leads EN by a stage. Driven by ENB it opened before the TAPL switch closed, and its channel
+* charge pulled the floating SENSE 25 mV under VREF just as EN rose (make before break).
+XMie enl EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, drives one switch gate
+XMip enl EN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u ; minimum
+XMh SENSE enl TAPH VSS sg13_hv_nmos w=2u l=0.45u ; gate drive at least 0.7 V, only gate load behind it
 XMl SENSE EN TAPL VSS sg13_hv_nmos w=4u l=0.45u ; twice the TAPH switch, halves the TAPL resistance at ss_cold and a 1.13 V node
 
 .ends divider

@@ -5,7 +5,7 @@
 Xref VSTORE VREF VREF2 PBIAS RDY VSS reference
 
 * threshold path
-Xdiv VSTORE EN ENB SENSE VSS divider
+Xdiv VSTORE EN SENSE VSS divider
 Xcmp VSTORE SENSE VREF PBIAS EN OUT VSS comparator
 Xbuf VSTORE OUT RDY EN ENB VSS enable_buffer
 

@@ -8,10 +8,8 @@ Vctl ctl 0 pwl(0 0 45u 0 45.005u 1)
 Vnode nsrc 0 pwl(0 {vdd} 20u {vdd} 25u 1.6 60u 1.6 62.5u 1.1 65u 1.2 85u 1.2)
 Rnode nsrc node 100
 Ben ensrc 0 V = v(node) * v(ctl)
-Benb enbsrc 0 V = v(node) * (1 - v(ctl))
 Ren ensrc en 1k
-Renb enbsrc enb 1k
-X1 node en enb sense 0 divider
+X1 node en sense 0 divider
 Xw_sense sense 0 cparasitic c=5f
 Xin_sense sense 0 cparasitic c=75f
 
@@ -19,8 +17,7 @@ Xin_sense sense 0 cparasitic c=75f
 Vnode2 nsrc2 0 pwl(0 1.5 20u 1.5 70u 1.7 90u 1.7)
 Rnode2 nsrc2 node2 100
 Ren2 0 en2 1k
-Renb2 node2 enb2 1k
-X2 node2 en2 enb2 sense2 0 divider
+X2 node2 en2 sense2 0 divider
 Xw_sense2 sense2 0 cparasitic c=5f
 Xin_sense2 sense2 0 cparasitic c=75f
 

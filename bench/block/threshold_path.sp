@@ -21,7 +21,7 @@ Rr1 r1src inn1 10meg
 Cr1 inn1 0 0.5p
 Bgo1 go1 0 V = v(node1) * v(gosrc)
 Xbuf1 node1 go1 node1 en1 enb1 0 enable_buffer
-Xdiv1 node1 en1 enb1 sense1 0 divider
+Xdiv1 node1 en1 sense1 0 divider
 Xcmp1 node1 sense1 inn1 pb1 en1 out1 0 comparator
 Xload1 node1 out1 node1 lden1 ldenb1 0 enable_buffer
 Xw_sense1 sense1 0 cparasitic c=5f
@@ -41,7 +41,7 @@ Rr2 r2src inn2 10meg
 Cr2 inn2 0 0.5p
 Bgo2 go2 0 V = v(node2) * v(gosrc)
 Xbuf2 node2 go2 node2 en2 enb2 0 enable_buffer
-Xdiv2 node2 en2 enb2 sense2 0 divider
+Xdiv2 node2 en2 sense2 0 divider
 Xcmp2 node2 sense2 inn2 pb2 en2 out2 0 comparator
 Xload2 node2 out2 node2 lden2 ldenb2 0 enable_buffer
 Xw_sense2 sense2 0 cparasitic c=5f
