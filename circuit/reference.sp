@@ -15,6 +15,13 @@ XN2a PG NG RS VSS sg13_hv_nmos w=16u l=5u ng=4 ; eight units, n UT ln 8 across R
 XN2b PG NG RS VSS sg13_hv_nmos w=16u l=5u ng=4 ; eight units
 XRc RS VSS VSS rhigh w=0.5u l=1700u ; 5 MOhm, about 11 nA a branch at tt
 
+* supply-slew compensation
+* When the node falls in a burst, PG must fall with it, and its ground-side capacitance
+* (the XN2 drains and the gate overlaps, about 50 fF) takes that current from the diode XP2,
+* so every leg lost current: VREF sagged 26 mV on a 35 mV/us fall. XCs pulls the same
+* charge out of RS, so XN2 sinks it from PG instead. Sized by simulation on a falling node.
+XCs VSTORE RS cap_cmim w=5.8u l=5.8u ; 51 fF
+
 * VBE leg
 XPq1 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit each
 XPq2 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u
