@@ -29,7 +29,7 @@ set wr_vecnames
 option numdgt=7
 
 * charge and burst
-tran 5n 300u 0 20n
+tran 5n 450u 0 20n
 let vref = v(x1.vref)
 wrdata cycle.dat v(vstore) v(en) v(vout) vref
 destroy all

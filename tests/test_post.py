@@ -80,6 +80,22 @@ def test_thresholds_from_ramp():
     assert vlow == pytest.approx(1.2, abs=1e-3)
 
 
+def test_rising_level_on_a_rise_only():
+    print("drift: Vhigh from a ramp that only rises, with no falling edge")
+    time = np.linspace(0, 3e-3, 30001)
+    node = np.interp(time, [0, 0.1e-3, 3e-3], [0, 1.45, 1.75])
+    enable = np.where(node > 1.62, node, 0.0)
+    assert post.rising_level({"scale": time, "vstore": node, "en": enable}) == pytest.approx(1.62, abs=1e-3)
+
+
+def test_rising_level_never_enabled():
+    print("drift: a ramp that never enables fails")
+    time = np.linspace(0, 3e-3, 3001)
+    node = np.interp(time, [0, 3e-3], [0, 1.75])
+    with pytest.raises(MeasureError):
+        post.rising_level({"scale": time, "vstore": node, "en": np.zeros_like(node)})
+
+
 def test_early_edges_counts_below_limit():
     print("startup: an enable at 1.0 V is early, one at 1.6 V is not")
     time = np.linspace(0, 1e-3, 10001)

@@ -24,6 +24,15 @@ def _split(edges):
     return rises, falls
 
 
+def rising_level(record):
+    """Node level at the first rising EN edge of a ramp that only rises."""
+    time, node, enable = record["scale"], record["vstore"], record["en"]
+    rises, _ = _split(logic_edges(time, enable, node))
+    if not rises:
+        raise MeasureError("EN never rose on the ramp")
+    return value_at(time, node, rises[0])
+
+
 def threshold_levels(record):
     """Node level at the first rising EN edge and at the next falling one."""
     time, node, enable = record["scale"], record["vstore"], record["en"]
@@ -113,8 +122,8 @@ def run(bench, directory):
         vhigh, vlow = threshold_levels(_load(directory, "ramp.dat", ["vstore", "en"]))
         return {"vhigh": vhigh, "vlow": vlow, "hysteresis": vhigh - vlow}, None
     if bench == "drift":
-        cold, _ = threshold_levels(_load(directory, "cold.dat", ["vstore", "en"]))
-        hot, _ = threshold_levels(_load(directory, "hot.dat", ["vstore", "en"]))
+        cold = rising_level(_load(directory, "cold.dat", ["vstore", "en"]))
+        hot = rising_level(_load(directory, "hot.dat", ["vstore", "en"]))
         return {"vhigh_cold": cold, "vhigh_hot": hot, "vhigh_drift_mv": 1e3 * abs(hot - cold)}, None
     if bench == "recharge":
         return second_burst(_load(directory, "recharge.dat", ["vstore", "en", "vout"])), None
