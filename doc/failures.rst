@@ -79,11 +79,58 @@ fell from 51 to 49 degrees.
 Late disable and slow settling in the cycle
 -------------------------------------------
 
-The 20 uA cycle at tt (the first whole cycle that completes) enables at a 1.643 V
-node, releases EN at 1.1215 V against a static Vlow of 1.192 V, settles VOUT only
-after 9.4 us and is 40.9 mV from 0.800 V at worst. The threshold path alone lags by
-15.8 mV at tt, so the difference comes from the whole circuit. It was not
-investigated further, and the rows stand in signoff/pending.
+The 20 uA cycle at tt (the first whole cycle that completed) enabled at a 1.643 V
+node, released EN at 1.1215 V against a static Vlow of 1.192 V, settled VOUT only
+after 9.4 us and was 40.9 mV from 0.800 V at worst.
+
+Cause: VREF and VREF2 sagged while the node fell through the burst. In the cycle
+bench VREF went from 0.407 V to 0.375 V over the 16 us burst at 20 uA, and VOUT
+followed VREF2 down to 0.759 V. A bench of the reference alone with its node
+falling at 35 mV/us gave the same 26 mV sag, with the core VSG 6 mV low. The core
+gate PG must fall with the node, and its ground-side capacitance (the XN2 drains
+and the gate overlaps, about 50 fF) takes that displacement current from the
+diode XP2, whose current is only about 11 nA. Every leg copies the lost current.
+
+Fix: XCs, 51 fF of cap_cmim from the node to RS (the source of XN2). A falling node
+pulls the same charge out of RS, so XN2 takes it from PG instead of from XP2. The
+value came from sweeping an ideal capacitor on the falling-node bench: 20, 40, 60
+and 80 fF left VREF 16.7 and 7.2 mV low and 2.6 and 12.7 mV high at the end of the
+fall. With XCs the 20 uA cycle at tt gives 6.7 mV of VOUT error, 475 ns of
+settling and a lag of 7.2 mV; the 200 uA cycle gives 17.5 mV, 468 ns and a lag of
+43.6 mV (``signoff sim signoff/yelgate.toml cycle --corner tt``, schematic).
+
+Disable lag at 200 uA (open)
+----------------------------
+
+At 200 uA the node falls at about 180 mV/us. The disable comes 43.6 mV (tt) and
+47.1 mV (ss_cold) under the static Vlow, against a 30 mV limit. In the tt run VREF
+reads 0.390 V at the disable, about 9 mV under its static value at that node, which
+is 26 mV at the node, and the comparator decides about 120 ns after SENSE crosses
+VREF, which is another 20 mV.
+
+Attempts, each on the 200 uA cycle at tt (schematic, a copy of the cycle deck):
+
+1. XCs raised from 51 to 80 and 100 fF. The lag fell to 30.8 and 23.1 mV, but the
+   20 uA cycle then overshot: VREF2 rose to 0.831 V (30.7 mV of VOUT error) and EN
+   fell 45 mV above the static Vlow, and the enable came 14 mV lower on the
+   charging node. The compensation scales with the fall rate while the sag it
+   cancels does not, so one capacitor cannot hold both loads. XCs stays at 51 fF.
+2. The comparator burst legs doubled from 10 to 20 (10 uA): the lag fell from
+   43.6 to 38.4 mV.
+3. The output keeper cut from 5 to 2 um: the lag moved by 0.9 mV.
+
+Status: open, with disable_lag in signoff/pending. What is left is a reference
+that holds VREF at 180 mV/us, which needs either more core current or a held VREF
+in the comparator whose hold capacitor outweighs the pair gate.
+
+VOUT drifts through the 20 uA burst at ss_cold (open)
+-----------------------------------------------------
+
+At ss_cold and 20 uA VOUT is 0.789 V 1 us after the enable and 0.808 V just before
+the disable, because VREF2 rises as the node falls (XCs slightly over-compensates at
+this corner). The 2% band around the final value is therefore entered only after
+3.0 us, against a 1 us limit, although the LDO itself settles in under 1 us
+(block_ldo_start). ldo_settling stands in signoff/pending.
 
 Timestep too small at the enable edges
 --------------------------------------
@@ -120,4 +167,27 @@ What was run, and what it showed:
   falls about 8 ns later and rises again about 11 ns after that. This also appears
   without the LDO. It was not investigated further.
 
-Status: open. The rows that need these benches stand in signoff/pending.
+Cause and fix, found by running the 200 uA cycle's slow fall (27 s a run) at eight
+source resistances from 100 to 150 Ohm, so that each variant was judged on eight
+slightly different trajectories instead of one:
+
+* The default truncation-error factor (trtol 7) failed 6 of 8; removing the LDO
+  passed 8 of 8, the LDO held off failed 4 of 8, and itl4 of 100 failed at the same
+  instants as the default, so the iteration count was never the limit.
+* ``trtol=1`` passed 8 of 8, and 8 of 8 again at eight other resistances (95 to
+  140 Ohm). It takes about three times the points, so each run is about twice as
+  long. It is now in signoff/yelgate.toml. It tightens the step control; it loosens
+  no tolerance.
+* With the runs going through, the double EN edge at the first enable turned out to
+  be real: OUT crosses the NAND threshold slowly in sleep bias, and when the burst
+  legs and the clamps come on, D1 overshoots for a few ns and Mn3 pulls OUT back.
+  Fix: a 0.5 uA keeper on OUT from a burst-leg copy, on only in a burst, and the
+  TAPH mux switch driven from a local EN inverter so that TAPL is connected before
+  TAPH is released (ENB leads EN by a stage and its switch charge had pulled SENSE
+  25 mV under VREF).
+* One of the 30 fixed-seed thresholds runs (sample 18) still stopped at the falling
+  edge with trtol=1. With a 0.5 us maximum step it completes, and the thresholds
+  bench now uses that step.
+
+Status: closed for the benches that run in CI, with the figures of the last sign-off
+run in README.md.
