@@ -24,8 +24,9 @@ wrdata cold.dat v(vstore) v(en)
 destroy all
 
 * hot end of the range
-option temp=70
+* reset restores the deck's .temp, so the temperature is set after it
 reset
+option temp=70
 tran 20n 3100u 0 1u
 wrdata hot.dat v(vstore) v(en)
 .endc

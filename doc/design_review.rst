@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, and again by a second
 reading of the plan and the specification. The table keeps each finding, its
 severity, the fix, and the run that covers it, with what that run showed. Figures
-are from the schematic at tt unless a corner is named, from
-``signoff sim signoff/yelgate.toml BENCH --corner CORNER``.
+are from the schematic at tt unless a corner is named. Whole-circuit figures are
+from the last ``signoff run signoff/yelgate.toml`` (the README gives the run), and
+block figures from ``signoff sim signoff/yelgate.toml BENCH --corner CORNER`` on the
+netlists of their time.
 
 Plan review
 -----------
@@ -23,21 +25,26 @@ Plan review
      - Blocks the cycle rows
      - RDY from a timer on the core current, NAND of OUT and RDY in the buffer,
        and PBIAS boosted until RDY so the comparator is biased first
-     - startup.early_edges: 0 at tt for 1 us and 1 ms ramps. RDY rises 46 us
+     - startup.early_edges: 0 at all three corners for 1 us and 1 ms ramps.
+       The cycle gives one rising and one falling EN edge at every corner and
+       both loads, after the output keeper of the comparator removed an 8 ns
+       glitch at the first enable (doc/failures.rst). RDY rises 46 us
        (tt), 83 us (ss_cold) and 23 us (ff_hot) after the core starts, with VREF
        within 0.1%, 0.02% and 5.2% of its running value (block_reference)
    * - R2
      - LDO slews too slowly at enable
      - Blocks ldo_settling
      - Pass gate pre-biased to a replica, slew assist
-     - block_ldo_start settles in 265 to 609 ns at the three corners. The cycle
-       bench does not complete yet (see signoff/pending)
+     - block_ldo_start settles in 265 to 609 ns at the three corners. The
+       cycle: 468 to 475 ns at tt, 224 to 806 ns elsewhere, but 3022 ns at
+       ss_cold and 20 uA, where VREF2 drifts through the burst (pending)
    * - R3
      - LDO enable kick on VREF2 reaches VREF
      - Blocks disable_lag
      - Separate VREF and VREF2 legs, cascoded LDO pair, tails kept alive in sleep
      - block_ldo_start: VREF2 kick at most 0.79 mV against a 15 MOhm, 2 pF
-       source. The kick bench is not run yet
+       source. Kick bench on the real reference: VREF 0.16 to 0.46 mV, VREF2
+       1.7 mV (ss_cold, ff_hot) and 4.7 mV at tt, over its 2 mV stretch goal
    * - R4
      - LDO phase margin at 20 uA
      - Blocks ldo_phase_margin
@@ -54,12 +61,16 @@ Plan review
      - Costs disable-lag margin
      - Ten burst tail legs, 16/1 um mirror
      - block_threshold_path: node-referred lag 15.8 mV (tt), 21.2 mV (ss_cold),
-       9.2 mV (ff_hot) without the buffer
+       9.2 mV (ff_hot) without the buffer. The 200 uA cycle: 43.6, 47.1 and
+       53.8 mV, over the 30 mV limit, because VREF sags at a 180 mV/us fall
+       (pending, doc/failures.rst)
    * - R7
      - LDO error while the node falls
      - Blocks burst at a low corner
      - Crossover of 4 MHz or more
-     - block_ldo_start: at most 7.2 mV from 0.800 V from 1 us after enable
+     - block_ldo_start: at most 7.2 mV from 0.800 V from 1 us after enable.
+       The cycle: 6.7 mV (20 uA) and 17.5 mV (200 uA) at tt, at most 22.4 mV
+       over the three corners, after the reference slew compensation
    * - R8
      - A dead core passes reference_startup
      - Row passes for the wrong reason
@@ -81,7 +92,8 @@ Plan review
      - Vhigh mismatch budget
      - Costs margin on vhigh_sigma
      - Budget of 14.5 mV
-     - thresholds mismatch run, not complete yet
+     - thresholds, 30 fixed-seed samples at tt: sigma 33.1 mV, over the
+       20 mV limit and the 14.5 mV budget (pending)
    * - R12
      - Headroom at 1.13 V, ss_cold
      - Risk to check
@@ -89,6 +101,39 @@ Plan review
      - block_threshold_path at ss_cold: 140 mV of tail headroom at 1.2 V and
        95 mV at 1.13 V. block_ldo at ss_cold, 1.1 V, 200 uA: pass gate 136 mV
        above the amplifier floor
+
+Found while running the whole circuit
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - VREF and VREF2 sag while the node falls in a burst, because the core gate
+       PG cannot follow the node on 11 nA
+     - Blocked burst, ldo_settling and disable_lag
+     - XCs, 51 fF from the node to RS (doc/failures.rst)
+     - cycle at tt: VOUT error 40.9 to 6.7 mV at 20 uA. Still 9 mV of VREF sag
+       at 200 uA (disable_lag pending)
+   * - EN glitch at the first enable: the burst legs and clamps kick D1 while
+       OUT sits at the NAND threshold
+     - Two enables in one cycle
+     - 0.5 uA keeper on OUT in a burst
+     - cycle: one rising and one falling edge at every corner and load
+   * - TAPH switch opened before TAPL closed, with SENSE pulled 25 mV under
+       VREF by its channel charge
+     - Risk of a glitch at the enable
+     - TAPH switch driven by a local EN inverter (make before break); the
+       divider no longer takes ENB
+     - cycle at tt: SENSE stays above VREF through the enable
+   * - The drift bench set 70 C before ``reset``, which restores the deck's
+       temperature, so the hot run was at the corner's temperature
+     - vhigh_drift measured the wrong interval
+     - Temperature set after ``reset``
+     - drift at tt (README)
 
 Second review
 -------------
@@ -101,8 +146,9 @@ Second review
      - Covered by
    * - VOUT drifts up to the node in sleep without a pull-down
      - Held for the plan. The LDO has an ENB-driven pull-down on VOUT
-     - vout_off_in_sleep: 0.016 mV after 4 ms at tt. The recharge bench
-       (second burst after a 4 ms recharge) is written but not passing yet
+     - vout_off_in_sleep: 0.016 mV after 4 ms at tt. The recharge bench:
+       at most 0.027 mV before the second burst and at most 0.829 V in it, at
+       all three corners
    * - A burst that ends early passes the cycle rows
      - Held for the plan
      - The project row burst_end holds the node at the falling edge of EN under

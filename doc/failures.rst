@@ -191,3 +191,16 @@ slightly different trajectories instead of one:
 
 Status: closed for the benches that run in CI, with the figures of the last sign-off
 run in README.md.
+
+Drift bench ran its hot half at the corner temperature
+------------------------------------------------------
+
+The drift bench set ``option temp=70`` and then called ``reset`` before its second
+transient. ``reset`` restores the deck's ``.temp``, so the hot run was at the
+corner's own temperature: the figures were 0 to 27 C at tt, 0 to 0 C at ss_cold
+(exactly 0 mV of drift) and 0 to 70 C at ff_hot. A one-diode deck showed the
+same (0.5943 V at 0 C, then 0.5360 V, the 27 C value, after ``option temp=70`` and
+``reset``).
+
+Fix: the temperature is set after ``reset``. The tt figure in README.md is from the
+mended bench.
