@@ -53,8 +53,9 @@ XMb bot EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; about 0.4 kOhm at 1.2 V, un
 * tap multiplexer
 * Both switches are NMOS because a PMOS does not turn on at the tap voltages (0.3 to 0.6 V).
 * The TAPH switch takes its gate from a local inverter of EN, not from the buffer's ENB, which
-* leads EN by a stage. Driven by ENB it opened before the TAPL switch closed, and its channel
-* charge pulled the floating SENSE 25 mV under VREF just as EN rose (make before break).
+* leads EN by a stage. Driven by ENB it opened a whole stage before the TAPL switch closed, and
+* its channel charge pulled the floating SENSE 25 mV under VREF just as EN rose. Driven from EN,
+* it opens as the TAPL switch closes, and SENSE dips about 10 mV, staying above VREF (tt).
 XMie enl EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, drives one switch gate
 XMip enl EN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u ; minimum
 XMh SENSE enl TAPH VSS sg13_hv_nmos w=2u l=0.45u ; gate drive at least 0.7 V, only gate load behind it

@@ -126,9 +126,10 @@ Found while running the whole circuit
    * - TAPH switch opened before TAPL closed, with SENSE pulled 25 mV under
        VREF by its channel charge
      - Risk of a glitch at the enable
-     - TAPH switch driven by a local EN inverter (make before break); the
-       divider no longer takes ENB
-     - cycle at tt: SENSE stays above VREF through the enable
+     - TAPH switch driven by a local EN inverter, so that it opens as the TAPL
+       switch closes; the divider no longer takes ENB
+     - A copy of the 200 uA cycle deck at tt: SENSE dips about 10 mV at the
+       enable and stays above VREF
    * - The drift bench set 70 C before ``reset``, which restores the deck's
        temperature, so the hot run was at the corner's temperature
      - vhigh_drift measured the wrong interval

@@ -182,9 +182,10 @@ slightly different trajectories instead of one:
   be real: OUT crosses the NAND threshold slowly in sleep bias, and when the burst
   legs and the clamps come on, D1 overshoots for a few ns and Mn3 pulls OUT back.
   Fix: a 0.5 uA keeper on OUT from a burst-leg copy, on only in a burst, and the
-  TAPH mux switch driven from a local EN inverter so that TAPL is connected before
-  TAPH is released (ENB leads EN by a stage and its switch charge had pulled SENSE
-  25 mV under VREF).
+  TAPH mux switch driven from a local EN inverter, so that it opens as the TAPL
+  switch closes rather than a whole stage earlier (ENB leads EN by a stage, and its
+  switch charge had pulled SENSE 25 mV under VREF; from EN, SENSE dips about 10 mV
+  and stays above VREF at tt, in a copy of the 200 uA cycle deck).
 * One of the 30 fixed-seed thresholds runs (sample 18) still stopped at the falling
   edge with trtol=1. With a 0.5 us maximum step it completes, and the thresholds
   bench now uses that step.
