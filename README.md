@@ -20,7 +20,7 @@ The reference is a subthreshold beta multiplier whose PTAT current is summed in 
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), from one `signoff run signoff/yelgate.toml` on the netlists in circuit/ as committed. That run's verdict was SIGNOFF FAIL only because eleven lines of signoff/pending stood over rows that it found met; those lines are now removed. The no_startup fault was caught. The drift row alone comes from `signoff sim signoff/yelgate.toml drift --corner tt` after its bench was mended (doc/failures.rst). Corners: tt is tt MOS at 27 C; ss_cold is ss MOS with wcs passives and HBT at 0 C; ff_hot is ff MOS with bcs passives and HBT at 70 C. Rows that miss their limit are marked and stand in signoff/pending.
+All figures below are from the schematic (no block is drawn yet), from one `signoff run signoff/yelgate.toml` on the netlists in circuit/ as committed. That run's verdict was SIGNOFF FAIL only because eleven lines of signoff/pending stood over rows that it found met; those lines are now removed. The no_startup fault was caught. The drift row alone comes from a later run, after its bench was mended (doc/failures.rst). Corners: tt is tt MOS at 27 C; ss_cold is ss MOS with wcs passives and HBT at 0 C; ff_hot is ff MOS with bcs passives and HBT at 70 C. Rows that miss their limit are marked and stand in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -45,10 +45,10 @@ All figures below are from the schematic (no block is drawn yet), from one `sign
 | Highest VOUT in that second burst | at most 0.84 V | 0.805 V | 0.799 V | 0.829 V | recharge |
 | VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.16 mV | 0.46 mV | 0.25 mV | kick |
 | VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **4.70 mV, missed** | 1.74 mV | 1.67 mV | kick |
-| Vhigh drift, 0 to 70 C (stretch) | at most 20 mV | 0.37 mV (1.6029 V at 0 C, 1.6033 V at 70 C) | | | drift |
+| Vhigh drift, 0 to 70 C (stretch) | at most 20 mV | 0.37 mV | 0.08 mV | 0.95 mV | drift |
 | Model Vhigh against the transistors | at most 10 mV | not built | | | model |
 
-The drift row at ss_cold and ff_hot is taken in CI by the mended bench; the figures of the run above (0 and 0.95 mV) came from the bench before its mend and are not quoted.
+The drift row comes from the mended bench, from `bash .ci/run` in a clean clone of the commit before this table was last edited (tt: 1.6029 V at 0 C and 1.6033 V at 70 C); every other figure of that CI run equals the table.
 
 The thresholds, cycle, recharge and drift benches run the whole IP through its enable edges at every corner. The disable lag at 200 uA misses because VREF sags about 9 mV while the node falls at 180 mV/us and the comparator adds about 20 mV; the ss_cold settling misses because VREF2 and VOUT drift up by 19 mV through the 20 uA burst; both are in doc/failures.rst. The model, the layout of the threshold core and the datasheet are not built yet. Every open item is a line of signoff/pending.
 
