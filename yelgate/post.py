@@ -24,26 +24,28 @@ def _split(edges):
     return rises, falls
 
 
-def rising_level(record):
-    """Node level at the first rising EN edge of a ramp that only rises."""
-    time, node, enable = record["scale"], record["vstore"], record["en"]
-    rises, _ = _split(logic_edges(time, enable, node))
+def _ramp_edges(record):
+    """Rising and falling EN edges of a ramp, failing if EN never rose."""
+    rises, falls = _split(logic_edges(record["scale"], record["en"], record["vstore"]))
     if not rises:
         raise MeasureError("EN never rose on the ramp")
-    return value_at(time, node, rises[0])
+    return rises, falls
+
+
+def rising_level(record):
+    """Node level at the first rising EN edge of a ramp that only rises."""
+    rises, _ = _ramp_edges(record)
+    return value_at(record["scale"], record["vstore"], rises[0])
 
 
 def threshold_levels(record):
     """Node level at the first rising EN edge and at the next falling one."""
-    time, node, enable = record["scale"], record["vstore"], record["en"]
-    rises, falls = _split(logic_edges(time, enable, node))
-    if not rises:
-        raise MeasureError("EN never rose on the ramp")
+    rises, falls = _ramp_edges(record)
     later_falls = [fall for fall in falls if fall > rises[0]]
     if not later_falls:
         raise MeasureError("EN never fell after it rose")
-    vhigh = value_at(time, node, rises[0])
-    vlow = value_at(time, node, later_falls[0])
+    vhigh = value_at(record["scale"], record["vstore"], rises[0])
+    vlow = value_at(record["scale"], record["vstore"], later_falls[0])
     return vhigh, vlow
 
 
