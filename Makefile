@@ -3,7 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/yelgate.toml
 
-.PHONY: sim test unit signoff pending clean
+LAYOUT_PYTHON ?= $(PYTHON)
+DRAWN := reference divider input_pair
+
+.PHONY: sim test unit signoff pending layout layout-images clean
 
 # charge-and-burst cycle at the typical corner
 sim:
@@ -23,6 +26,16 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# threshold core layouts
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# layout pictures for the datasheet, committed
+layout-images: layout
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/layout_$$cell.png || exit 1; done
 
 clean:
 	rm -rf build
