@@ -1,6 +1,7 @@
 """Threshold divider layout"""
 
 import argparse
+import itertools
 import os
 import sys
 
@@ -45,7 +46,7 @@ BUSES = ["VSS", "VSTORE", "TAPH", "s6", "s9", "TAPL", "b8", "bot", "EN", "enl", 
 
 # Pitches and widths, um
 BAR_PITCH = 1.4
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.7
 TRACK_W = 0.3
 BUS_PITCH = 0.8
 PAD = 0.4
@@ -238,8 +239,8 @@ def build(gds_path):
     draw_string(drawing, 0.0, 0.0, SLEEP_UNIT_L, SLEEP_TAPS, "s", set(SLEEP_TAPS.values()))
 
     # transistors over their stub levels
-    levels = iter([5.0 + level * TRACK_PITCH for level in range(40)][::-1])
-    mos_y = 30.0
+    mos_y = 17.5
+    levels = (mos_y - 1.5 - level * TRACK_PITCH for level in itertools.count())
     x = draw_tap(drawing, "ptap1", "VSS", column_x, mos_y, levels) + 2.5
     for entry in MOS:
         if entry[0] == "XMl":
@@ -249,7 +250,7 @@ def build(gds_path):
     row_right = draw_tap(drawing, "ntap1", "VSTORE", x, mos_y, levels)
 
     # one well for the PMOS and its tap, one thick oxide for the row
-    drawing.box("NWell", well_x - 0.62, mos_y - 0.62, row_right + 0.24, mos_y + 1.7)
+    drawing.box("NWell", well_x - 0.62, mos_y - 0.62, row_right + 0.62, mos_y + 1.7)
     drawing.box("ThickGateOx", column_x - 1.0, mos_y - 1.0, row_right + 1.0, mos_y + 6.5)
 
     # burst string
