@@ -10,7 +10,7 @@ import kit  # noqa: E402
 
 db = kit.db
 
-# Device sizes of circuit/divider.sp, um
+# Device sizes as in circuit/divider.sp, um
 SLEEP_UNIT_L = 525.0
 BURST_UNIT_L = 31.0
 UNIT_W = 0.5
@@ -107,23 +107,24 @@ def string_nets(taps, prefix):
     return [taps.get(node, f"{prefix}{node}") for node in range(UNITS + 1)]
 
 
-def draw_string(drawing, x0, y0, unit_l, taps, prefix, exported_to):
-    """Draw a string of UNITS units, each split into two series halves.
+def draw_string(drawing, x0, y0, unit_l, taps, prefix, exported):
+    """Draw a string of UNITS units, each split into two straight halves in series.
 
     Unit k (from the ground end) has its halves in slots k and 2 * UNITS + 1 - k,
-    so that every unit is centred on the array and all groups of units share one
-    centroid. Slots 0 and 2 * UNITS + 1 hold dummies shorted to VSS.
+    so every unit, and with it every group of units, is centred on the array.
+    Slots 0 and 2 * UNITS + 1 hold dummies shorted to VSS. The halves put both
+    ends of every unit at the bottom, where the taps leave, and LVS merges them.
     """
     half_l = unit_l / 2
     cell = kit.pcell(drawing.layout, "rhigh", w=f"{UNIT_W}u", l=f"{half_l}u")
     slots = 2 * UNITS + 2
     nets = string_nets(taps, prefix)
 
-    # bars
+    # place the bars
     for slot in range(slots):
         drawing.place(cell, x0 + slot * BAR_PITCH, y0)
 
-    # ends of each bar, by net
+    # collect the bar ends by net
     bottom, top = {}, {}
     for unit in range(1, UNITS + 1):
         first, second = unit, slots - 1 - unit
@@ -137,8 +138,7 @@ def draw_string(drawing, x0, y0, unit_l, taps, prefix, exported_to):
         x = x0 + slot * BAR_PITCH
         drawing.box("Metal1", x + 0.02, y0 - 0.41, x + UNIT_W - 0.02, y0 + half_l + 0.41)
 
-    # tracks under and over the array
-    right = x0 + (slots - 1) * BAR_PITCH + UNIT_W
+    # run the tracks under and over the array
     for side, ends in (("bottom", bottom), ("top", top)):
         for level, (net, members) in enumerate(ends.items()):
             if side == "bottom":
@@ -151,22 +151,17 @@ def draw_string(drawing, x0, y0, unit_l, taps, prefix, exported_to):
                 drawing.box("Metal1", x - 0.23, head, x + 0.23, reach)
                 drawing.via(x, y, "Metal1", "Metal2", pad=0.3)
             low, high = min(xs) - PAD / 2, max(xs) + PAD / 2
-            if side == "bottom" and net in exported_to:
+            if side == "bottom" and net in exported:
                 bus = drawing.bus_x[net]
                 low, high = min(low, bus - PAD / 2), max(high, bus + PAD / 2)
                 drawing.via(bus, y, "Metal2", "Metal3")
                 drawing.stubs.setdefault(net, []).append(y)
             drawing.hline("Metal2", low, high, y)
-    return right
-
-
-def mos_cell(drawing, pcell, w, l, fingers):
-    return kit.pcell(drawing.layout, pcell, w=f"{w}u", l=f"{l}u", ng=str(fingers))
 
 
 def draw_mos(drawing, name, pcell, drain, gate, source, w, l, fingers, x0, y0, levels):
     """Place one transistor and drop each terminal to its own stub level below"""
-    cell = mos_cell(drawing, pcell, w, l, fingers)
+    cell = kit.pcell(drawing.layout, pcell, w=f"{w}u", l=f"{l}u", ng=str(fingers))
     drawing.place(cell, x0, y0)
     metal = drawing.index["Metal1"]
     poly = drawing.index["GatPoly"]
@@ -175,7 +170,7 @@ def draw_mos(drawing, name, pcell, drain, gate, source, w, l, fingers, x0, y0, l
     active_right = max(right for _, right in strips) + 0.07
     finger_w = w / fingers
 
-    # source and drain strips
+    # bring the sources and drains down
     for position, (left, right) in enumerate(strips):
         x = x0 + (left + right) / 2
         net = source if position % 2 == 0 else drain
@@ -184,7 +179,7 @@ def draw_mos(drawing, name, pcell, drain, gate, source, w, l, fingers, x0, y0, l
         drawing.vline("Metal1", x, y - 0.2, y0 + 0.3, width=0.16)
         drawing.stub(net, x, y)
 
-    # gate strap and contact beside the device
+    # strap the gates and contact them beside the device
     contact_x = x0 + active_right + 0.45
     strap_low = y0 + finger_w + 0.1
     drawing.box("GatPoly", x0 + gates[0][0], strap_low, contact_x + 0.15, strap_low + 0.4)
@@ -211,13 +206,14 @@ def draw_cap(drawing, name, top_net, bottom_net, side, x0, y0):
     cell = kit.pcell(drawing.layout, "cmim", w=f"{side}u", l=f"{side}u")
     drawing.place(cell, x0, y0)
 
-    # bottom plate tab and stack
+    # bring out the bottom plate
     tab_y = y0 + 0.5
     drawing.box("Metal5", x0 - 1.6, tab_y - 0.5, x0, tab_y + 0.5)
     drawing.via(x0 - 1.2, tab_y, "Metal2", "Metal5")
     drawing.stub(bottom_net, x0 - 1.2, tab_y, lower="Metal2")
 
-    # top plate tab, island and stack
+    # bring out the top plate
+    # TopVia1 joins TopMetal1 to Metal5, so the tab lands on a Metal5 island clear of the bottom plate.
     top_y = y0 + max(side / 2, 2.5)
     island_x = x0 - 3.2
     drawing.box("TopMetal1", island_x - 0.82, top_y - 0.82, x0 + 1.5, top_y + 0.82)
@@ -231,14 +227,16 @@ def draw_cap(drawing, name, top_net, bottom_net, side, x0, y0):
 def build(gds_path):
     drawing = Drawing("divider")
 
-    # sleep string
-    sleep_right_guess = (2 * UNITS + 1) * BAR_PITCH + UNIT_W
-    channel_x = sleep_right_guess + 2.0
+    # draw the sleep string west of the channel
+    print("drawing the sleep string")
+    sleep_width = (2 * UNITS + 1) * BAR_PITCH + UNIT_W
+    channel_x = sleep_width + 2.0
     drawing.bus_x = {net: channel_x + index * BUS_PITCH for index, net in enumerate(BUSES)}
     column_x = channel_x + len(BUSES) * BUS_PITCH + 6.0
     draw_string(drawing, 0.0, 0.0, SLEEP_UNIT_L, SLEEP_TAPS, "s", set(SLEEP_TAPS.values()))
 
-    # transistors over their stub levels
+    # place the transistors and taps over their stub levels
+    print("drawing the switches and the enable inverter")
     mos_y = 17.5
     levels = (mos_y - 1.5 - level * TRACK_PITCH for level in itertools.count())
     x = draw_tap(drawing, "ptap1", "VSS", column_x, mos_y, levels) + 2.5
@@ -249,20 +247,23 @@ def build(gds_path):
         x = draw_mos(drawing, *entry, x, mos_y, levels) + 2.5
     row_right = draw_tap(drawing, "ntap1", "VSTORE", x, mos_y, levels)
 
-    # one well for the PMOS and its tap, one thick oxide for the row
+    # cover the row with one well and one thick oxide
+    # The well encloses its tap by 0.62 um, as a tap inside thick oxide needs (NW.e1).
     drawing.box("NWell", well_x - 0.62, mos_y - 0.62, row_right + 0.62, mos_y + 1.7)
     drawing.box("ThickGateOx", column_x - 1.0, mos_y - 1.0, row_right + 1.0, mos_y + 6.5)
 
-    # burst string
+    # draw the burst string over the row
+    print("drawing the burst string")
     burst_y = mos_y + 20.0
     draw_string(drawing, column_x, burst_y, BURST_UNIT_L, BURST_TAPS, "b", set(BURST_TAPS.values()) | {"VSS"})
 
-    # capacitors
+    # stack the capacitors over the burst string
+    print("drawing the capacitors")
     y = burst_y + BURST_UNIT_L / 2 + 12.0
     for entry in CAPS:
         y = draw_cap(drawing, *entry, column_x + 6.0, y) + 4.0
 
-    # channel buses
+    # run the channel buses and label the ports
     for net, x in drawing.bus_x.items():
         ys = drawing.stubs.get(net, [])
         if ys:
