@@ -37,6 +37,18 @@ let vref2_op = v(vref2)
 echo "vout = $&vout_op"
 echo "vref2 = $&vref2_op"
 
+* pass gate against the floor of the error amplifier
+let pass_vsg_mv = (v(vstore) - v(xldo.gate)) * 1000
+let gate_mv = v(xldo.gate) * 1000
+let cascode_vds_mv = (v(xldo.gate) - v(xldo.d2)) * 1000
+let pair_vds_mv = (v(xldo.d2) - v(xldo.tail)) * 1000
+let tail_vds_mv = v(xldo.tail) * 1000
+echo "pass_vsg_mv = $&pass_vsg_mv"
+echo "gate_mv = $&gate_mv"
+echo "cascode_vds_mv = $&cascode_vds_mv"
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "tail_vds_mv = $&tail_vds_mv"
+
 * loop gain T = -vout/fb
 ac dec 40 10 1g
 let loop = -v(vout) / v(fb)
