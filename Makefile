@@ -37,5 +37,10 @@ build/gds/%.gds: layout/%.py layout/kit.py
 layout-images: layout
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/layout_$$cell.png || exit 1; done
 
+# block testbenches at the crossings, run by hand outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py
+
 clean:
 	rm -rf build
