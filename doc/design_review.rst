@@ -159,6 +159,59 @@ Second review
      - yelgate/post.py takes the final value 50 ns before the falling edge and
        holds the 2% band up to that edge
 
+Repairs of the first cut
+------------------------
+
+A review of the first netlists, benches and sign-off log asked for seven repairs.
+The block figures below are from ``signoff sim signoff/yelgate.toml BENCH --corner
+CORNER`` with the drawn divider and input pair extracted (C only) and every other
+block as schematic, unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repair
+     - What was done
+     - Run, and what it showed
+   * - One wildcard pending row hid every row
+     - signoff/pending gives each unmet row its own line with its best figure,
+       and a met row is taken off
+     - ``signoff run signoff/yelgate.toml`` fails on any row that is missed and not
+       listed, and on a listed row that is met
+   * - Benches listed with no deck, decks including missing files
+     - signoff/yelgate.toml lists only decks that exist
+     - ``signoff run`` runs every listed bench; a missing deck or include would
+       void its run
+   * - LDO pass device against the amplifier floor at ss_cold, 1.10 V, 200 uA
+     - Pass device 280/0.5 um, sized with the amplifier stack under its gate (a
+       wide tail device and a narrow cascode diode that sets the pair's VDS). The
+       ldo bench now prints the gate level and each VDS of that stack
+     - ldo at ss_cold, 1.1 V, 200 uA (schematic): VOUT 0.796 V, pass VSG 831 mV,
+       gate at 249 mV over 105 mV of cascode VDS, 80 mV of pair VDS and 64 mV of
+       tail VDS, phase margin 113.5 degrees
+   * - Comparator without a block bench, though its delay leads the lag budget
+     - block_comparator (offset in sleep and burst bias, delay, INN kick) and
+       block_threshold_path (the real divider and mux drive the comparator through
+       the real buffer while the node falls at 200 mV/us through Vlow)
+     - block_comparator at tt (schematic): offset 0.66 mV in sleep and -0.38 mV in
+       burst bias, 38 ns at a 60 mV/us input. block_threshold_path: delay 80.7,
+       100.0 and 61.9 ns and node-referred lag 16.2, 20.0 and 12.4 mV (tt, ss_cold,
+       ff_hot)
+   * - TAPL mux switch too resistive at ss_cold
+     - The TAPL switch XMl is 4/0.45 um, twice the TAPH switch
+     - block_threshold_path: mux lag 0.13, 0.37 and 0.08 mV (tt, ss_cold, ff_hot).
+       The 200 uA cycle at ss_cold still misses disable_lag (pending), for the VREF
+       sag in doc/failures.rst
+   * - Comparator headroom at the disable edge
+     - Input pair at W/L 71 a side (four 16/0.45 um devices), which puts it in weak
+       inversion at the burst current
+     - block_threshold_path at ss_cold: tail VSD 126 mV as the node crosses 1.2 V and
+       80.5 mV at 1.13 V (195 and 148 mV at tt). The drawn pair's source-gate voltage
+       at 0.5 uA a side is 609 mV at ss_cold (signoff/input_pair.toml)
+   * - Total rhigh of the reference and its sleep share
+     - Stated below
+     - block_reference: 85 MOhm of rhigh and 104 nA at tt, 1.4 V
+
 Resistors of the reference
 --------------------------
 

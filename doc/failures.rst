@@ -123,14 +123,69 @@ Status: open, with disable_lag in signoff/pending. What is left is a reference
 that holds VREF at 180 mV/us, which needs either more core current or a held VREF
 in the comparator whose hold capacitor outweighs the pair gate.
 
-VOUT drifts through the 20 uA burst at ss_cold (open)
------------------------------------------------------
+VOUT drifted through the 20 uA burst at ss_cold
+-----------------------------------------------
 
-At ss_cold and 20 uA VOUT is 0.789 V 1 us after the enable and 0.808 V just before
-the disable, because VREF2 rises as the node falls (XCs slightly over-compensates at
-this corner). The 2% band around the final value is therefore entered only after
-3.0 us, against a 1 us limit, although the LDO itself settles in under 1 us
-(block_ldo_start). ldo_settling stands in signoff/pending.
+At ss_cold and 20 uA VOUT was 0.789 V 1 us after the enable and 0.808 V just before
+the disable, because VREF2 rose as the node fell (the 51 fF XCs over-compensated
+at this corner). The 2% band around the final value was therefore entered only
+after 3.0 us, against a 1 us limit, although the LDO itself settles in under 1 us
+(block_ldo_start).
+
+Fix: XCs was cut to 45 fF. Runs of the cycle bench (schematic):
+
+============  ==========================  ==============================
+XCs           ss_cold, 20 uA settle       200 uA lag, tt and ff_hot
+============  ==========================  ==============================
+51 fF         3022 ns                     43.6 and 53.8 mV
+45 fF         703 ns                      47.4 and 59.9 mV
+41 fF         698 ns                      49.2 and 62.1 mV
+============  ==========================  ==============================
+
+The smaller capacitor gives back 4 to 6 mV of the disable lag, which misses its
+limit in every case (see above). At 41 fF the 20 uA burst error at tt rose from
+6.7 to 10.0 mV, well inside its 40 mV limit.
+
+Vhigh mismatch sigma over its limit (open)
+------------------------------------------
+
+The 30-sample fixed-seed thresholds run at tt gives a Vhigh sigma of 33.1 mV,
+against 20 mV. The block testbenches split it (``signoff sim signoff/yelgate.toml
+block_reference --corner tt --samples 30`` and the same for block_comparator): VREF
+has a sigma of 6.07 mV, which is 24 mV at the node, and the comparator offset about
+3 mV (3.5 mV in burst bias, all 30 samples), which is about 12 mV. The reference's
+share comes from its PTAT current. The NMOS core pair (two 2/5 um units against
+sixteen) gives a 1.7 mV sigma on 75 mV of delta VGS, and the 2/10 um PMOS mirror
+units, at nanoamps, give about 2% of current mismatch a unit. The PTAT part of VREF
+is about 0.16 V, so together that is about 4.5 and 4.0 mV at VREF.
+
+Attempts, each on the reference block testbench at tt (30 samples) and then at the
+three corners for its start-up figure (VREF 51 us after a 1 us ramp over its
+running value, which reference_startup holds within 1%):
+
+1. PMOS units 2/30 um and NMOS units 4/10 um: sigma 3.20 mV, but VREF overshot to
+   0.78 V after the start-up and read 1.17 times its running value at 51 us.
+   The NMOS units alone gave 4.62 mV and a start-up that was 20% low at 51 us.
+2. PMOS units 1/30 um (moderate inversion, so less current mismatch for the same
+   area), NMOS units 4/10 um and a smaller ALIVE capacitor: sigma 3.47 mV, a
+   start-up ratio of 0.993 at tt, but at ss_cold the core crept up so slowly after
+   the kick that RDY did not rise in 150 us, and ff_hot read 1.04.
+3. A core ratio of two (four PMOS units on the diode side of the NMOS pair, which
+   raises delta VGS to n UT ln 16 and charges NG twice as fast), NMOS units
+   4/5 um, XRc lengthened to 2267 um to keep the current, with PMOS units of
+   1/30 um (sigma 3.23 mV) or 2/20 um (3.40 mV): start-up ratios of 1.076, 1.075,
+   1.042 and 1.048, 1.053, 1.021 (tt, ss_cold, ff_hot). Six variants of the kick
+   (ALIVE capacitor, a second ALIVE unit, a weaker kick device, a kick into NG)
+   traded the overshoot at tt and ff_hot against a slow start at ss_cold, and none
+   held 1% at all three corners.
+
+The larger devices raise the capacitance of the core gates (and in moderate
+inversion their gate-source capacitance), and the core then settles from the
+start-up with a time constant near 20 us at 11 nA, against about 6 us before. The
+reference was left as it was. Closing the row needs either more core current,
+which the sleep budget and the 300 nA stretch row at 70 C leave little room for,
+or a start-up that sets the core near its running point instead of kicking it.
+vhigh_sigma stands in signoff/pending.
 
 Timestep too small at the enable edges
 --------------------------------------
