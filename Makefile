@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/yelgate.toml
+CONFIGS := signoff/input_pair.toml signoff/divider.toml signoff/reference.toml $(CONFIG)
 
 LAYOUT_PYTHON ?= $(PYTHON)
 DRAWN := reference divider input_pair
@@ -13,15 +14,20 @@ sim:
 	signoff sim $(CONFIG) cycle --corner tt
 
 # what CI runs
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# every configuration in signoff/, each whole
+signoff: layout
 	@mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff: running $$config"; \
+		signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+		tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; exit 1; }; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
