@@ -18,7 +18,8 @@ Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 20n 5600u 0 0.5u
+* cap the step: mismatch samples 18 (1 us) and 23 (0.5 us) stopped at the falling edge
+tran 20n 5600u 0 0.35u
 wrdata ramp.dat v(vstore) v(en)
 .endc
 .end

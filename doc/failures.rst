@@ -242,8 +242,10 @@ slightly different trajectories instead of one:
   switch charge had pulled SENSE 25 mV under VREF; from EN, SENSE dips about 10 mV
   and stays above VREF at tt, in a copy of the 200 uA cycle deck).
 * One of the 30 fixed-seed thresholds runs (sample 18) still stopped at the falling
-  edge with trtol=1. With a 0.5 us maximum step it completes, and the thresholds
-  bench now uses that step.
+  edge with trtol=1. With a 0.5 us maximum step it completes. Once the divider and
+  the input pair were simulated as extracted, sample 23 stopped the same way at
+  4.609 ms with 0.5 us, and completes with 0.35 us and with 0.25 us (a copy of its
+  deck), so the thresholds bench now uses 0.35 us.
 
 Status: closed for the benches that run in CI, with the figures of the last sign-off
 run in README.md.
@@ -260,3 +262,25 @@ same (0.5943 V at 0 C, then 0.5360 V, the 27 C value, after ``option temp=70`` a
 
 Fix: the temperature is set after ``reset``. The tt figure in README.md is from the
 mended bench.
+
+First DRC run of the divider: four errors
+-----------------------------------------
+
+The kit's DRC deck found NW.e1 once and M2.b and M3.b three times in the first GDS
+of the divider. At a 0.6 um track pitch, 0.4 um via pads on one bus left a 0.2 um
+notch, under the 0.21 um minimum space of Metal2 and Metal3. The pads cannot shrink,
+because Metal2 to Metal5 need at least 0.144 um2 of area. The n-well around the
+ntap of the mux PMOS lay under ThickGateOx, where it must enclose the tap by
+0.62 um.
+
+Fix: a 0.7 um track pitch and a wider well around the tap. The next run was clean.
+
+Kit PCells that need hand-drawn parts
+-------------------------------------
+
+The pmosHV PCell leaves its poly fingers unjoined and gives 0.16 um Metal1 source and
+drain columns with no margin around their contacts, so the input pair's gate bars,
+their contacts and a Metal1 pad under every Via1 are drawn by the layout script. The
+via_stack PCell raised an error in its own code (``each_via_box``) when asked for a
+Metal1 to TopMetal1 stack, so the divider's script draws the via stacks of its
+capacitor plates itself.
