@@ -119,7 +119,9 @@ Attempts, each on the 200 uA cycle at tt (schematic, a copy of the cycle deck):
    43.6 to 38.4 mV.
 3. The output keeper cut from 5 to 2 um: the lag moved by 0.9 mV.
 
-Status: open, with disable_lag in signoff/pending. What is left is a reference
+Status: open, with disable_lag in signoff/pending. With XCs cut to 45 fF for the
+settling row (next entry) the lag is 47.4, 48.9 and 59.9 mV at tt, ss_cold and
+ff_hot (``signoff run signoff/yelgate.toml``, divider and input pair extracted). What is left is a reference
 that holds VREF at 180 mV/us, which needs either more core current or a held VREF
 in the comparator whose hold capacitor outweighs the pair gate.
 
