@@ -165,6 +165,7 @@ def tap(x1, x2, y, kind):
         if index % 4 == 0:
             box("via1", cx - 0.015, y - 0.095, cx + 0.175, y + 0.095)
     box("m1", x1, y - 0.3, x2, y + 0.3)
+    box("m2", x1, y - 0.3, x2, y + 0.3)
     if kind == "p":
         box("psd", x1 - 0.1, y - 0.4, x2 + 0.1, y + 0.4)
 
@@ -184,7 +185,7 @@ def mos(kind, w, l, x, y, flip=False):
     box("m1", x + w + 0.235, middle - 0.2, x + w + 0.525, middle + 0.2)
     low, high = (y + 0.07, y + 0.23), (y + height - 0.23, y + height - 0.07)
     source, drain = (high, low) if flip else (low, high)
-    return {"x": x, "w": w, "height": height, "gate": (x + w + 0.38, middle),
+    return {"x": x, "y": y, "w": w, "height": height, "gate": (x + w + 0.38, middle),
             "source": source, "drain": drain, "flip": flip}
 
 
@@ -232,6 +233,12 @@ def exits(x, channels):
     return x
 
 
+def fill_psd(devices):
+    """One pSD over a PMOS row, because the PCells' own leave slivers between them"""
+    box("psd", min(d["x"] for d in devices) - 0.4, min(d["y"] for d in devices) - 0.18,
+        max(d["x"] + d["w"] for d in devices) + 0.4, max(d["y"] + d["height"] for d in devices) + 0.18)
+
+
 def well(kind, x1, y1, x2, y2):
     box("tgo", x1, y1, x2, y2)
     if kind == "p":
@@ -255,15 +262,18 @@ top_rail = Channel([], row1_y + mirror_l + 0.68, 1, rail="VSTORE", tap="n")
 columns = len(MIRROR_ROWS[0]) + 2
 for row, (legs, y, flip) in enumerate(((MIRROR_ROWS[0], row0_y, False), (MIRROR_ROWS[1], row1_y, True))):
     outer = top_rail if flip else bottom
+    devices = []
     for column in range(columns):
         x = x0 + 1.0 + column * mos_pitch(mirror_w)
         device = mos("p", mirror_w, mirror_l, x, y, flip)
+        devices.append(device)
         connect(device, "source", outer, "VSTORE")
         if column in (0, columns - 1):
             tie(device, drain_too=True)
             continue
         connect(device, "drain", middle, MIRROR_LEGS[legs[column - 1]][0])
         connect(device, "gate", middle, "PG")
+    fill_psd(devices)
 mirror_right = x0 + 1.0 + columns * mos_pitch(mirror_w)
 well("p", x0, bottom.far - 0.4, mirror_right, top_rail.far + 0.4)
 blocks_top = top_rail.far
@@ -317,8 +327,10 @@ def single_row(devices, x0, kind, rail):
     row_y = y0 + 1.6 + 0.8 * len(source_nets)
     upper = Channel(upper_nets, row_y + tallest, 1)
     x = x0 + 1.0
+    placed_devices = []
     for (name, _, drain, gate, source), (w, l) in zip(devices, sizes):
         device = mos(kind, w, l, x, row_y)
+        placed_devices.append(device)
         connect(device, "source", bottom, source)
         connect(device, "drain", upper, drain)
         if gate == source == rail:
@@ -338,6 +350,8 @@ def single_row(devices, x0, kind, rail):
             bottom.stubs[rail].append(x + 0.35)
             x += 1.6
     right = x
+    if kind == "p":
+        fill_psd(placed_devices)
     well(kind, x0, bottom.far - 0.4, right, upper.far + 0.4)
     return bottom, upper, right
 
@@ -358,11 +372,10 @@ upper.draw()
 npn = kit.kit_cell(layout, "npn13G2")
 qx, qy = next_x + 6.0, y0 + 6.0
 place(npn, qx, qy)
-box("m1", qx - 1.6, qy - 1.26, qx - 0.5, qy - 1.02)
-box("m1", qx - 1.6, qy + 1.01, qx - 0.5, qy + 1.25)
-box("m1", qx - 1.6, qy - 1.26, qx - 1.3, qy + 1.25)
+box("m1", qx - 1.65, qy - 1.26, qx - 0.5, qy - 1.02)
+box("m1", qx - 1.65, qy + 1.01, qx - 0.5, qy + 1.25)
+box("m1", qx - 1.65, qy - 1.26, qx - 1.25, qy + 1.8)
 stack(qx - 1.45, qy + 1.6, "m1", "m2")
-box("m1", qx - 1.6, qy + 1.0, qx - 1.3, qy + 1.8)
 drop("VBE", qx - 1.45, qy + 1.6)
 drop("VSS", qx, qy)
 tap(qx - 3.0, qx + 3.0, qy - 4.4, "p")
@@ -445,7 +458,8 @@ for name, length, xs in placed:
 def clashes(spans):
     for index, (net, x, y1, y2) in enumerate(spans):
         for other, ox, oy1, oy2 in spans[:index]:
-            if other != net and abs(ox - x) < PITCH - 0.01 and oy1 < y2 + 0.5 and y1 < oy2 + 0.5:
+            near = abs(ox - x) < PITCH - 0.01 and (other != net or abs(ox - x) > 0.001)
+            if near and oy1 < y2 + 0.5 and y1 < oy2 + 0.5:
                 return f"drops of {net} ({x}, {y1:.1f} to {y2:.1f}) and {other} ({ox}, {oy1:.1f} to {oy2:.1f}) meet"
     return None
 
