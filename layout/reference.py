@@ -12,7 +12,7 @@ db = kit.db
 SIZES = {
     "mirror_unit": (2, 10),
     "core_unit": (2, 5),
-    "XN2_units": 8,
+    "XN2": (16, 5, 4),
     "XPb": (1, 5), "XPd1": (1, 5), "XPd2": (8, 0.45),
     "XPiv": (0.5, 4), "XPi1": (0.5, 4), "XPh1": (0.5, 4), "XPi2": (1, 0.4),
     "XNbs": (4, 1.25), "XNbw": (1, 0.45), "XNal": (0.5, 10), "XNiv": (0.5, 4), "XNst": (0.5, 30),
@@ -31,8 +31,8 @@ MIRROR_LEGS = {"A": ("NG", 2), "B": ("PG", 2), "Q": ("VBE", 2), "R": ("VREF", 4)
                "S": ("VREF2", 8), "L": ("ALIVE", 1), "T": ("TIMER", 1)}
 MIRROR_ROWS = ("SRQSABLSRS", "SRSTBASQRS")
 
-# Core NMOS places, A is XN1 and B is XN2, centred the same way
-CORE_ROWS = ("BBBABBBBB", "BBBBBABBB")
+# Core NMOS places, A a unit of XN1 and B a finger of XN2, both rows centred on the array
+CORE_ROWS = ("BBABB", "BBABB")
 
 # Other devices in row order: name, kind, drain, gate, source
 PMOS_ROW = [
@@ -58,6 +58,16 @@ CAPACITORS = {"XCs": ("VSTORE", "RS"), "XCal": ("ALIVE", "VSS"), "XCr": ("VREF",
               "XCbe": ("VBE", "VSS"), "XCr2": ("VREF2", "VSS"), "XCpb": ("VSTORE", "PBIAS"),
               "XCt": ("TIMER", "VSS")}
 PORTS = ("VSTORE", "VREF", "VREF2", "PBIAS", "RDY", "VSS")
+
+# Track order, nearest the devices first in a channel and bottom up on the bus
+# The switching nets are kept off the core and output nets, because a few fF
+# from RDY onto PG set VREF back by several mV for tens of us. RDY is kept off
+# RDYB and beside VSS, and RDYB beside VSTORE or PBIAS, or RDY follows the node
+# through XPi2 while it ramps up.
+QUIET = ["PG", "NG", "RS", "VBE", "VREF", "VREF2", "DSRC", "PBIAS"]
+SWITCHING = ["RDYB", "ROOM", "BOOST", "NAND1", "ALIVE", "START", "TIMER", "RDY"]
+BUS_ORDER = ["RDY", "VSS", "PBIAS", "DSRC", "TIMER", "START", "ALIVE", "NAND1", "BOOST", "ROOM",
+             "RDYB", "VSTORE", "PG", "NG", "RS", "VBE", "VREF", "VREF2"]
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
@@ -205,9 +215,9 @@ def connect(device, terminal, channel, net):
         gx, gy = device["gate"]
         channel.stub(net, gx, gy, 0.29)
         return
+    # start at the strip's far side, so that the stub covers it
     low, high = device[terminal]
-    toward_row = channel.tracks[net] > high
-    edge = low if toward_row else high
+    edge = low if channel.tracks[net] > high else high
     if net == channel.rail:
         box("m1", x, edge, x + w, channel.tracks[net])
         channel.stubs[net].append(x + w / 2)
@@ -224,10 +234,10 @@ def mos_pitch(w):
 
 
 def exits(x, channels):
-    """Give each net that leaves the block an exit column right of x"""
+    """Give every channel net an exit column right of x, from which it drops to the bus"""
     for channel in channels:
         for net, xs in channel.stubs.items():
-            if xs and (net not in local_nets or net == channel.rail):
+            if xs:
                 channel.exits[net] = snap(x)
                 x += PITCH
     return x
@@ -245,14 +255,12 @@ def well(kind, x1, y1, x2, y2):
         box("nwell", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
 
 
-# Nets that stay in one channel get no exit
-local_nets = set()
-
 # PMOS mirror array
+print("placing the mirror array")
 mirror_w, mirror_l = SIZES["mirror_unit"]
 for leg, (net, units) in MIRROR_LEGS.items():
     assert sum(row.count(leg) for row in MIRROR_ROWS) == units, leg
-mirror_nets = [net for net, _ in MIRROR_LEGS.values()]
+mirror_nets = sorted({net for net, _ in MIRROR_LEGS.values()} | {"PG"}, key=(QUIET + SWITCHING).index)
 x0, y0 = 0.0, 0.0
 bottom = Channel([], y0 + 1.6, -1, rail="VSTORE", tap="n")
 row0_y = y0 + 1.6
@@ -282,30 +290,40 @@ for channel in (bottom, middle, top_rail):
     channel.draw()
 
 # Core NMOS array
+print("placing the core array")
+# XN2 is drawn finger by finger at the schematic's finger width, because narrower
+# fingers shift the weak-inversion ratio and with it the PTAT current.
 core_w, core_l = SIZES["core_unit"]
-units_b = 2 * SIZES["XN2_units"]
-assert sum(row.count("A") for row in CORE_ROWS) == 2 and sum(row.count("B") for row in CORE_ROWS) == units_b
+xn2_w, xn2_l, xn2_fingers = SIZES["XN2"]
+finger_w = xn2_w / xn2_fingers
+legs_size = {"A": (core_w, core_l), "B": (finger_w, xn2_l)}
+assert sum(row.count("A") for row in CORE_ROWS) == 2
+assert sum(row.count("B") for row in CORE_ROWS) == 2 * xn2_fingers
+assert CORE_ROWS[1] == CORE_ROWS[0][::-1] == CORE_ROWS[0]
+core_height = max(core_l, xn2_l) + 0.68
 x0 = next_x + 2.0
 bottom = Channel(["RS"], y0 + 2.4, -1, rail="VSS", tap="p")
 row0_y = y0 + 2.4
-middle = Channel(["NG", "PG"], row0_y + core_l + 0.68, 1)
+middle = Channel(["NG", "PG"], row0_y + core_height, 1)
 row1_y = middle.far + 0.6
-top_rail = Channel(["RS"], row1_y + core_l + 0.68, 1, rail="VSS", tap="p")
-columns = len(CORE_ROWS[0]) + 2
+top_rail = Channel(["RS"], row1_y + core_height, 1, rail="VSS", tap="p")
 for legs, y, flip in ((CORE_ROWS[0], row0_y, False), (CORE_ROWS[1], row1_y, True)):
     outer = top_rail if flip else bottom
-    for column in range(columns):
-        x = x0 + 1.0 + column * mos_pitch(core_w)
-        device = mos("n", core_w, core_l, x, y, flip)
-        if column in (0, columns - 1):
+    x = x0 + 1.0
+    places = "B" + legs + "B"
+    for column, leg in enumerate(places):
+        w, l = legs_size[leg]
+        device = mos("n", w, l, x, y + (core_height - l - 0.68 if flip else 0), flip)
+        x += mos_pitch(w)
+        if column in (0, len(places) - 1):
             connect(device, "source", outer, "VSS")
             tie(device, drain_too=True)
             continue
-        core = legs[column - 1] == "A"
+        core = leg == "A"
         connect(device, "source", outer, "VSS" if core else "RS")
         connect(device, "drain", middle, "NG" if core else "PG")
         connect(device, "gate", middle, "NG")
-core_right = x0 + 1.0 + columns * mos_pitch(core_w)
+core_right = x
 well("n", x0, bottom.far - 0.4, core_right, top_rail.far + 0.4)
 blocks_top = max(blocks_top, top_rail.far)
 next_x = exits(core_right + 1.0, [bottom, middle, top_rail])
@@ -325,7 +343,7 @@ def single_row(devices, x0, kind, rail):
                 upper_nets.append(net)
     bottom = Channel(source_nets, y0 + 1.6 + 0.8 * len(source_nets), -1, rail=rail, tap="n" if kind == "p" else "p")
     row_y = y0 + 1.6 + 0.8 * len(source_nets)
-    upper = Channel(upper_nets, row_y + tallest, 1)
+    upper = Channel(sorted(upper_nets, key=(QUIET + SWITCHING).index), row_y + tallest, 1)
     x = x0 + 1.0
     placed_devices = []
     for (name, _, drain, gate, source), (w, l) in zip(devices, sizes):
@@ -346,7 +364,8 @@ def single_row(devices, x0, kind, rail):
                 cy = row_y + 0.6 + index * 2
                 box("cont", x + 0.27, cy, x + 0.43, cy + 0.16)
             box("m1", x + 0.1, bottom.tracks[rail], x + 0.6, row_y + l)
-            box("psd", x, row_y + 0.3, x + 0.7, row_y + l + 0.1)
+            if kind == "n":
+                box("psd", x, row_y + 0.3, x + 0.7, row_y + l + 0.1)
             bottom.stubs[rail].append(x + 0.35)
             x += 1.6
     right = x
@@ -356,6 +375,7 @@ def single_row(devices, x0, kind, rail):
     return bottom, upper, right
 
 
+print("placing the PBIAS, start-up and ready devices")
 bottom, upper, right = single_row(PMOS_ROW, next_x + 2.0, "p", "VSTORE")
 blocks_top = max(blocks_top, upper.far)
 next_x = exits(right + 1.0, [bottom, upper])
@@ -369,6 +389,7 @@ bottom.draw()
 upper.draw()
 
 # npn13G2 with its substrate tie
+print("placing the npn13G2 and the capacitors")
 npn = kit.kit_cell(layout, "npn13G2")
 qx, qy = next_x + 6.0, y0 + 6.0
 place(npn, qx, qy)
@@ -405,7 +426,8 @@ for name, (plus, minus) in CAPACITORS.items():
 blocks_right = next_x
 
 # Bus
-bus_nets = ["VSS", "VSTORE"] + sorted({net for net, *_ in drops} - {"VSS", "VSTORE"})
+bus_nets = [net for net in BUS_ORDER if any(net == other for other, *_ in drops)]
+assert {net for net, *_ in drops} <= set(bus_nets)
 bus = {}
 y = blocks_top + 2.0
 for net in bus_nets:
@@ -416,6 +438,7 @@ for net in bus_nets:
 bus_top = y
 
 # Resistor array
+print("placing the rhigh array")
 # Each resistor but XRc is split into two halves placed as mirror images about
 # the array's centre, and XRc sits in the middle, so that all five share one centroid.
 segments = {}
@@ -516,6 +539,7 @@ for name, xs in junction_ends.items():
     hwire("m2", junctions[name], min(xs) - 0.2, max(xs) + 0.2)
 
 # Drops and bus tracks
+print("routing the bus")
 problem = clashes([span(net, x, y) for net, x, y, _ in drops])
 assert not problem, problem
 for net, x, y, low in drops:
