@@ -243,6 +243,17 @@ def exits(x, channels):
     return x
 
 
+def tie_column(x, y1, y2, kind):
+    """Tie strip along y in a 1.6 um slot, joined to the rails in Metal1"""
+    box("activ", x + 0.1, y1, x + 0.6, y2)
+    for index in range(int((y2 - y1 - 0.6) / 2) + 1):
+        cy = y1 + 0.3 + index * 2
+        box("cont", x + 0.27, cy, x + 0.43, cy + 0.16)
+    box("m1", x + 0.1, y1, x + 0.6, y2)
+    if kind == "p":
+        box("psd", x, y1 - 0.1, x + 0.7, y2 + 0.1)
+
+
 def fill_psd(devices):
     """One pSD over a PMOS row, because the PCells' own leave slivers between them"""
     box("psd", min(d["x"] for d in devices) - 0.4, min(d["y"] for d in devices) - 0.18,
@@ -268,21 +279,39 @@ middle = Channel(mirror_nets, row0_y + mirror_l + 0.68, 1)
 row1_y = middle.far + 0.6
 top_rail = Channel([], row1_y + mirror_l + 0.68, 1, rail="VSTORE", tap="n")
 columns = len(MIRROR_ROWS[0]) + 2
-for row, (legs, y, flip) in enumerate(((MIRROR_ROWS[0], row0_y, False), (MIRROR_ROWS[1], row1_y, True))):
+
+# Tie columns join the rails across the array once a unit is too long for the
+# rail ties alone, because no P+ diffusion may lie over 20 um from a well tie.
+places = list(range(columns))
+if mirror_l + 0.68 + 1.0 > 19:
+    places = ["tie"] + places + ["tie"]
+    if columns * mos_pitch(mirror_w) > 36:
+        places.insert(len(places) // 2, "tie")
+for legs, y, flip in ((MIRROR_ROWS[0], row0_y, False), (MIRROR_ROWS[1], row1_y, True)):
     outer = top_rail if flip else bottom
-    devices = []
-    for column in range(columns):
-        x = x0 + 1.0 + column * mos_pitch(mirror_w)
+    x = x0 + 1.0
+    groups = [[]]
+    for column in places:
+        if column == "tie":
+            if not flip:
+                tie_column(x, bottom.tracks["VSTORE"], top_rail.tracks["VSTORE"], "n")
+                bottom.stubs["VSTORE"].append(x + 0.35)
+            x += 1.6
+            groups.append([])
+            continue
         device = mos("p", mirror_w, mirror_l, x, y, flip)
-        devices.append(device)
+        groups[-1].append(device)
+        x += mos_pitch(mirror_w)
         connect(device, "source", outer, "VSTORE")
         if column in (0, columns - 1):
             tie(device, drain_too=True)
             continue
         connect(device, "drain", middle, MIRROR_LEGS[legs[column - 1]][0])
         connect(device, "gate", middle, "PG")
-    fill_psd(devices)
-mirror_right = x0 + 1.0 + columns * mos_pitch(mirror_w)
+    for group in groups:
+        if group:
+            fill_psd(group)
+mirror_right = x
 well("p", x0, bottom.far - 0.4, mirror_right, top_rail.far + 0.4)
 blocks_top = top_rail.far
 next_x = exits(mirror_right + 1.0, [bottom, middle, top_rail])
@@ -357,15 +386,7 @@ def single_row(devices, x0, kind, rail):
             connect(device, "gate", upper, gate)
         x += mos_pitch(w)
         if l + 0.68 > 18:
-            # A long device gets its own tie column, because no part of its
-            # diffusion may lie over 20 um from a tie.
-            box("activ", x + 0.1, row_y + 0.4, x + 0.6, row_y + l)
-            for index in range(int((l - 0.6) / 2)):
-                cy = row_y + 0.6 + index * 2
-                box("cont", x + 0.27, cy, x + 0.43, cy + 0.16)
-            box("m1", x + 0.1, bottom.tracks[rail], x + 0.6, row_y + l)
-            if kind == "n":
-                box("psd", x, row_y + 0.3, x + 0.7, row_y + l + 0.1)
+            tie_column(x, bottom.tracks[rail], row_y + l, "p" if kind == "n" else "n")
             bottom.stubs[rail].append(x + 0.35)
             x += 1.6
     right = x
