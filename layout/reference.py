@@ -1,5 +1,6 @@
 # Reference layout
 
+import argparse
 import os
 import sys
 
@@ -60,10 +61,11 @@ CAPACITORS = {"XCs": ("VSTORE", "RS"), "XCal": ("ALIVE", "VSS"), "XCr": ("VREF",
 PORTS = ("VSTORE", "VREF", "VREF2", "PBIAS", "RDY", "VSS")
 
 # Track order, nearest the devices first in a channel and bottom up on the bus
-# The switching nets are kept off the core and output nets, because a few fF
-# from RDY onto PG set VREF back by several mV for tens of us. RDY is kept off
-# RDYB and beside VSS, and RDYB beside VSTORE or PBIAS, or RDY follows the node
-# through XPi2 while it ramps up.
+# The switching nets are kept off the core and output nets, RDY sits beside VSS
+# and away from RDYB, and RDYB beside VSTORE or PBIAS. In extracted tt and ss_cold
+# runs of the VREF testbench with RDY beside PG, VREF was still 4 mV low 25 us
+# after RDY rose, and with RDYB beside VSS, RDY followed the node up to 0.79 V
+# in the first us of the ramp.
 QUIET = ["PG", "NG", "RS", "VBE", "VREF", "VREF2", "DSRC", "PBIAS"]
 SWITCHING = ["RDYB", "ROOM", "BOOST", "NAND1", "ALIVE", "START", "TIMER", "RDY"]
 BUS_ORDER = ["RDY", "VSS", "PBIAS", "DSRC", "TIMER", "START", "ALIVE", "NAND1", "BOOST", "ROOM",
@@ -77,6 +79,11 @@ LAYERS = {
 METALS = ("m1", "m2", "m3", "m4", "m5")
 CUTS = ("via1", "via2", "via3", "via4")
 PITCH = 0.8  # channel tracks, drops and resistor segments
+
+parser = argparse.ArgumentParser(description="Draw the reference")
+parser.add_argument("gds")
+parser.add_argument("--png")
+arguments = parser.parse_args()
 
 layout, top = kit.new_layout("reference")
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
@@ -321,7 +328,9 @@ for channel in (bottom, middle, top_rail):
 # Core NMOS array
 print("placing the core array")
 # XN2 is drawn finger by finger at the schematic's finger width, because narrower
-# fingers shift the weak-inversion ratio and with it the PTAT current.
+# fingers shift the weak-inversion ratio and with it the PTAT current. Drawn as
+# 2 um units, the extracted core gave a VREF 6.7 mV under the schematic's in an
+# ss_cold operating point.
 core_w, core_l = SIZES["core_unit"]
 xn2_w, xn2_l, xn2_fingers = SIZES["XN2"]
 finger_w = xn2_w / xn2_fingers
@@ -374,10 +383,10 @@ def single_row(devices, x0, kind, rail):
     row_y = y0 + 1.6 + 0.8 * len(source_nets)
     upper = Channel(sorted(upper_nets, key=(QUIET + SWITCHING).index), row_y + tallest, 1)
     x = x0 + 1.0
-    placed_devices = []
+    groups = [[]]
     for (name, _, drain, gate, source), (w, l) in zip(devices, sizes):
         device = mos(kind, w, l, x, row_y)
-        placed_devices.append(device)
+        groups[-1].append(device)
         connect(device, "source", bottom, source)
         connect(device, "drain", upper, drain)
         if gate == source == rail:
@@ -389,9 +398,11 @@ def single_row(devices, x0, kind, rail):
             tie_column(x, bottom.tracks[rail], row_y + l, "p" if kind == "n" else "n")
             bottom.stubs[rail].append(x + 0.35)
             x += 1.6
+            groups.append([])
     right = x
-    if kind == "p":
-        fill_psd(placed_devices)
+    for group in groups:
+        if kind == "p" and group:
+            fill_psd(group)
     well(kind, x0, bottom.far - 0.4, right, upper.far + 0.4)
     return bottom, upper, right
 
@@ -444,7 +455,6 @@ for name, (plus, minus) in CAPACITORS.items():
     drop(minus, cx - 1.2, cy + l, "m3")
     next_x = cx + w + 2.6
     blocks_top = max(blocks_top, cy + l + 2.6)
-blocks_right = next_x
 
 # Bus
 bus_nets = [net for net in BUS_ORDER if any(net == other for other, *_ in drops)]
@@ -513,13 +523,14 @@ def span(net, x, y):
 
 
 below = [span(net, x, y) for net, x, y, _ in drops]
-offset = 1.0
-while True:
+for step in range(400):
+    offset = 1.0 + 0.1 * step
     above = [span(net, offset + ex, ey) for _, net, ex, ey, _ in ends if net]
     above += [span("VSS", offset + xs[0] + 0.25, res_y - 1.0) for name, _, xs in placed if name == "dummy"]
     if not clashes(below + above):
         break
-    offset += 0.1
+else:
+    raise SystemExit("no place for the rhigh array clear of the drops below it")
 
 # Draw segments, jumpers and dummies
 for name, length, xs in placed:
@@ -540,7 +551,6 @@ for name, length, xs in placed:
         stack(xs[0] + 0.25, top_y, "m1", "m3")
         vwire("m3", xs[0] + 0.25, bottom_y, top_y)
         drop("VSS", xs[0] + 0.25, bottom_y, "m3")
-res_right = offset + x
 
 # Connect the ends
 junction_ends = {name: [] for name in order}
@@ -580,8 +590,9 @@ for net in PORTS:
     top.shapes(layout.layer(50, 2)).insert(db.DBox(snap(x - 0.2), snap(y - 0.15), snap(x + 0.2), snap(y + 0.15)))
     top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-if __name__ == "__main__":
-    gds = sys.argv[1]
-    kit.write(layout, top, gds)
-    if "--png" in sys.argv:
-        kit.save_image(gds, sys.argv[sys.argv.index("--png") + 1])
+# Write the GDS and the picture
+area = top.dbbox()
+print(f"reference: {area.width():.1f} x {area.height():.1f} um = {area.area():.0f} um2")
+kit.write(layout, top, arguments.gds)
+if arguments.png:
+    kit.save_image(arguments.gds, arguments.png)
