@@ -36,15 +36,17 @@ Plan review
      - Blocks ldo_settling
      - Pass gate pre-biased to a replica, slew assist
      - block_ldo_start settles in 265 to 609 ns at the three corners. The
-       cycle: 468 to 475 ns at tt, 224 to 806 ns elsewhere, but 3022 ns at
-       ss_cold and 20 uA, where VREF2 drifts through the burst (pending)
+       cycle: 223 to 800 ns at every corner and load, once the reference slew
+       capacitor was cut to 45 fF (it was 3022 ns at ss_cold and 20 uA with
+       51 fF, where VREF2 drifted through the burst)
    * - R3
      - LDO enable kick on VREF2 reaches VREF
      - Blocks disable_lag
      - Separate VREF and VREF2 legs, cascoded LDO pair, tails kept alive in sleep
      - block_ldo_start: VREF2 kick at most 0.79 mV against a 15 MOhm, 2 pF
-       source. Kick bench on the real reference: VREF 0.16 to 0.46 mV, VREF2
-       1.7 mV (ss_cold, ff_hot) and 4.7 mV at tt, over its 2 mV stretch goal
+       source. Kick bench on the real reference: VREF 0.19 to 0.46 mV, VREF2
+       1.7 mV at ff_hot, and 4.7 mV (tt) and 5.4 mV (ss_cold), over its 2 mV
+       stretch goal
    * - R4
      - LDO phase margin at 20 uA
      - Blocks ldo_phase_margin
@@ -61,8 +63,8 @@ Plan review
      - Costs disable-lag margin
      - Ten burst tail legs, 16/1 um mirror
      - block_threshold_path: node-referred lag 15.8 mV (tt), 21.2 mV (ss_cold),
-       9.2 mV (ff_hot) without the buffer. The 200 uA cycle: 43.6, 47.1 and
-       53.8 mV, over the 30 mV limit, because VREF sags at a 180 mV/us fall
+       9.2 mV (ff_hot) without the buffer. The 200 uA cycle: 47.4, 48.9 and
+       59.9 mV, over the 30 mV limit, because VREF sags at a 180 mV/us fall
        (pending, doc/failures.rst)
    * - R7
      - LDO error while the node falls
@@ -92,8 +94,10 @@ Plan review
      - Vhigh mismatch budget
      - Costs margin on vhigh_sigma
      - Budget of 14.5 mV
-     - thresholds, 30 fixed-seed samples at tt: sigma 33.1 mV, over the
-       20 mV limit and the 14.5 mV budget (pending)
+     - thresholds, 30 fixed-seed samples at tt: over the 20 mV limit and the
+       14.5 mV budget (pending, README gives the figure). block_reference with
+       30 samples: VREF sigma 6.07 mV, 24 mV at the node, against a 3 mV
+       budget; block_comparator: offset sigma about 3 mV against 2 mV
    * - R12
      - Headroom at 1.13 V, ss_cold
      - Risk to check
@@ -115,9 +119,9 @@ Found while running the whole circuit
    * - VREF and VREF2 sag while the node falls in a burst, because the core gate
        PG cannot follow the node on 11 nA
      - Blocked burst, ldo_settling and disable_lag
-     - XCs, 51 fF from the node to RS (doc/failures.rst)
-     - cycle at tt: VOUT error 40.9 to 6.7 mV at 20 uA. Still 9 mV of VREF sag
-       at 200 uA (disable_lag pending)
+     - XCs from the node to RS, 51 fF and then 45 fF (doc/failures.rst)
+     - cycle at tt: VOUT error 40.9 to 6.7 mV at 20 uA. Still about 9 mV of
+       VREF sag at 200 uA (disable_lag pending)
    * - EN glitch at the first enable: the burst legs and clamps kick D1 while
        OUT sits at the NAND threshold
      - Two enables in one cycle

@@ -1,6 +1,5 @@
 """Threshold divider layout"""
 
-import argparse
 import itertools
 import os
 import sys
@@ -274,15 +273,5 @@ def build(gds_path):
     kit.write(drawing.layout, drawing.top, gds_path)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the threshold divider")
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    arguments = parser.parse_args()
-    build(arguments.gds)
-    if arguments.png:
-        kit.save_image(arguments.gds, arguments.png)
-
-
 if __name__ == "__main__":
-    main()
+    kit.run(build, "Draw the threshold divider")

@@ -1,6 +1,5 @@
 """Comparator input pair layout"""
 
-import argparse
 import os
 import sys
 
@@ -216,15 +215,5 @@ def build(gds_path):
     print(f"input_pair: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.1f} um2")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the comparator input pair")
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    arguments = parser.parse_args()
-    build(arguments.gds)
-    if arguments.png:
-        kit.save_image(arguments.gds, arguments.png)
-
-
 if __name__ == "__main__":
-    main()
+    kit.run(build, "Draw the comparator input pair")

@@ -51,6 +51,19 @@ def write(layout, top, gds_path):
     print(f"wrote {gds_path}")
 
 
+def run(build, description):
+    """Draw a block from the command line: GDS path, and a PNG path after --png"""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    arguments = parser.parse_args()
+    build(arguments.gds)
+    if arguments.png:
+        save_image(arguments.gds, arguments.png)
+
+
 def save_image(gds_path, png_path, width=600, height=450):
     """Render a GDS to a small PNG with the kit's layer colours"""
     import klayout.lay as lay
