@@ -7,7 +7,7 @@ CONFIGS := signoff/input_pair.toml signoff/divider.toml signoff/reference.toml $
 LAYOUT_PYTHON ?= $(PYTHON)
 DRAWN := reference divider input_pair
 
-.PHONY: sim test unit signoff pending layout layout-images clean
+.PHONY: sim test unit signoff pending layout layout-images crossings clean
 
 # charge-and-burst cycle at the typical corner
 sim:
@@ -44,7 +44,6 @@ layout-images: layout
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/layout_$$cell.png || exit 1; done
 
 # block testbenches at the crossings, run by hand outside CI
-.PHONY: crossings
 crossings:
 	$(PYTHON) scripts/crossings.py
 
