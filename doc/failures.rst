@@ -286,3 +286,32 @@ their contacts and a Metal1 pad under every Via1 are drawn by the layout script.
 via_stack PCell raised an error in its own code (``each_via_box``) when asked for a
 Metal1 to TopMetal1 stack, so the divider's script draws the via stacks of its
 capacitor plates itself.
+
+Extracted reference a hundred times slower than its schematic
+-------------------------------------------------------------
+
+Magic extracts the body of each of the reference's 288 rhigh segments as a net of its
+own, held only by wiring capacitance. A 150 us start-up transient of the reference
+then took 13 to 22 minutes a corner, against about 5 s on the schematic. Merging the
+series segments into five resistors did not help (9 minutes), and removing the
+wiring capacitors did (10 s), so the floating body nets set the step. The
+extraction also writes the npn13G2 without ``selft=0``, which moved the run time by
+about 10%.
+
+Fix, in part: the reference's own bench starts from the running point and runs
+20 us (34 s a corner), and checks that VREF holds there. The whole-circuit benches
+keep the reference as schematic (a tool item in signoff/pending). Diagnostic runs
+of the extracted reference with the body nets removed show RDY lifting to 0.15 to
+0.35 V during a 1 us ramp, against 0.04 to 0.12 V on the schematic, which the
+top-level start-up has not been run against.
+
+Reference layout: core pair finger width and bus order
+------------------------------------------------------
+
+Drawing XN2 as sixteen 2 um units instead of the schematic's 4 um fingers passed
+LVS, because the widths sum, but lowered VREF by 6.7 mV at ss_cold on the extracted
+netlist. In the first bus order RDY ran beside PG and TIMER beside VBE, and VREF was
+still 4 mV low 25 us after RDY rose at ss_cold. Fix: 4 um fingers as in the
+schematic, and a bus order that keeps the switching nets away from the core nets.
+The pmosHV PCells at a pitch of w + 0.95 um also left 0.15 um pSD gaps (pSD.b), now
+filled with one pSD shape a row.
