@@ -247,7 +247,10 @@ slightly different trajectories instead of one:
   edge with trtol=1. With a 0.5 us maximum step it completes. Once the divider and
   the input pair were simulated as extracted, sample 23 stopped the same way at
   4.609 ms with 0.5 us, and completes with 0.35 us and with 0.25 us (a copy of its
-  deck), so the thresholds bench now uses 0.35 us.
+  deck), so the thresholds bench now uses 0.35 us. In the next CI run, samples 2,
+  9 and 22 stopped the same way with 0.35 us, so a smaller step only moves the
+  failure between samples. This is open: vhigh_sigma has no figure from that run
+  (signoff/pending).
 
 Status: closed for the benches that run in CI, with the figures of the last sign-off
 run in README.md.
