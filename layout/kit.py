@@ -51,17 +51,22 @@ def write(layout, top, gds_path):
     print(f"wrote {gds_path}")
 
 
-def run(build, description):
-    """Draw a block from the command line: GDS path, and a PNG path after --png"""
+def arguments(description):
+    """Read the command line of a layout script: GDS path, and a PNG path after --png"""
     import argparse
 
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds")
     parser.add_argument("--png")
-    arguments = parser.parse_args()
-    build(arguments.gds)
-    if arguments.png:
-        save_image(arguments.gds, arguments.png)
+    return parser.parse_args()
+
+
+def run(build, description):
+    """Draw a block from the command line and picture it if asked"""
+    options = arguments(description)
+    build(options.gds)
+    if options.png:
+        save_image(options.gds, options.png)
 
 
 def save_image(gds_path, png_path, width=600, height=450):

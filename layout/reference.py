@@ -1,6 +1,5 @@
 # Reference layout
 
-import argparse
 import os
 import sys
 
@@ -80,10 +79,7 @@ METALS = ("m1", "m2", "m3", "m4", "m5")
 CUTS = ("via1", "via2", "via3", "via4")
 PITCH = 0.8  # channel tracks, drops and resistor segments
 
-parser = argparse.ArgumentParser(description="Draw the reference")
-parser.add_argument("gds")
-parser.add_argument("--png")
-arguments = parser.parse_args()
+arguments = kit.arguments("Draw the reference")
 
 layout, top = kit.new_layout("reference")
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
