@@ -9,8 +9,8 @@ DRAWN := reference divider input_pair
 
 .PHONY: sim test unit signoff pending layout layout-images crossings clean
 
-# charge-and-burst cycle at the typical corner
-sim:
+# charge-and-burst cycle at the typical corner, on the drawn threshold core
+sim: layout
 	signoff sim $(CONFIG) cycle --corner tt
 
 # what CI runs

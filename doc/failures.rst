@@ -297,16 +297,26 @@ Magic extracts the body of each of the reference's 288 rhigh segments as a net o
 own, held only by wiring capacitance. A 150 us start-up transient of the reference
 then took 13 to 22 minutes a corner, against about 5 s on the schematic. Merging the
 series segments into five resistors did not help (9 minutes), and removing the
-wiring capacitors did (10 s), so the floating body nets set the step. The
-extraction also writes the npn13G2 without ``selft=0``, which moved the run time by
-about 10%.
+wiring capacitors did (10 s). The extraction also writes the npn13G2 without
+``selft=0``, which moved the run time by about 10%.
 
-Fix, in part: the reference's own bench starts from the running point and runs
-20 us (34 s a corner), and checks that VREF holds there. The whole-circuit benches
-keep the reference as schematic (a tool item in signoff/pending). Diagnostic runs
-of the extracted reference with the body nets removed show RDY lifting to 0.15 to
-0.35 V during a 1 us ramp, against 0.04 to 0.12 V on the schematic, which the
-top-level start-up has not been run against.
+Cause: the netlist that signoff simulates ties each body net to ground through
+1e15 Ohm. That conductance is under the default solver's smallest accepted pivot
+(pivtol 1e-13), so the matrix was refactored at every Newton iteration. The run took
+as many time points as the schematic (4765 against 4692), at about 30 ms an
+iteration instead of 0.2 ms. The layout is not at fault, because the poly runs
+continuously from head to head. This was first taken for a limit of the tool and
+listed as a tool item, which was wrong.
+
+Fix: ``klu`` in the [spice] options of every configuration that simulates the
+extracted reference. The 150 us block_reference bench on the extracted reference ran
+in 15 s instead of 366 s at tt, with the same figures to five digits (VREF 0.39973 V
+at 149.9 us). ``pivtol=1e-17`` did the same. ``rshunt`` was fast but bent the figures
+(1e11 Ohm lowered VREF by 2.2 mV), and gmin did not help. KLU was chosen because
+the whole circuit, with its extracted divider and reference, is a large sparse
+matrix. KLU breaks .noise, so a deck that runs .noise must select the default solver
+itself with ``.option sparse``. Every whole-circuit bench in signoff/yelgate.toml
+now runs on the extracted reference.
 
 Reference layout: core pair finger width and bus order
 ------------------------------------------------------

@@ -1,9 +1,8 @@
 * Reference output testbench
 
 * hold the node at vdd from the operating point
-* The extracted netlist carries each rhigh body as a net held only by wiring capacitance,
-* which makes a start-up transient about a hundred times slower than the schematic. The
-* run therefore starts at the running point and only checks that VREF holds there.
+* The run starts at the running point and checks that VREF holds there. Start-up from a
+* node ramped from zero is held on the whole circuit by the startup bench.
 Vnode nsrc 0 {vdd}
 Rnode nsrc vnode 100
 X1 vnode vref vref2 pbias rdy 0 reference
