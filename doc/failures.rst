@@ -308,15 +308,14 @@ iteration instead of 0.2 ms. The layout is not at fault, because the poly runs
 continuously from head to head. This was first taken for a limit of the tool and
 listed as a tool item, which was wrong.
 
-Fix: ``klu`` in the [spice] options of every configuration that simulates the
-extracted reference. The 150 us block_reference bench on the extracted reference ran
-in 15 s instead of 366 s at tt, with the same figures to five digits (VREF 0.39973 V
-at 149.9 us). ``pivtol=1e-17`` did the same. ``rshunt`` was fast but bent the figures
-(1e11 Ohm lowered VREF by 2.2 mV), and gmin did not help. KLU was chosen because
-the whole circuit, with its extracted divider and reference, is a large sparse
-matrix. KLU breaks .noise, so a deck that runs .noise must select the default solver
-itself with ``.option sparse``. Every whole-circuit bench in signoff/yelgate.toml
-now runs on the extracted reference.
+Fix: ``pivtol=1e-17`` in the [spice] options of every configuration that simulates
+the extracted reference, which accepts those pivots. On the 150 us block_reference
+bench at tt it ran in 15 s instead of 366 s, with the same figures to five digits
+(VREF 0.39973 V at 149.9 us), and ``klu`` did the same. ``rshunt`` was fast but bent
+the figures (1e11 Ohm lowered VREF by 2.2 mV), and gmin did not help. KLU was tried
+first on the whole circuit and stopped 2 of the 30 thresholds samples (next entry),
+and it breaks .noise, so the default solver stays. Every whole-circuit bench in
+signoff/yelgate.toml now runs on the extracted reference.
 
 Reference layout: core pair finger width and bus order
 ------------------------------------------------------
