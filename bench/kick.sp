@@ -11,7 +11,7 @@ Xref vstore vref vref2 pbias rdy 0 reference
 Xdiv vstore en sense 0 divider
 Xcmp vstore sense vref pbias en out 0 comparator
 Xbuf vstore in rdy en enb 0 enable_buffer
-Xldo vstore vref2 pbias en enb vout vout 0 ldo
+Xldo vstore vref2 pbias rdy en enb vout vout 0 ldo
 Bload vout 0 I = 20u * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
 * buffer input toggled from outside, comparator output on a dummy load

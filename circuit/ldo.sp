@@ -1,5 +1,5 @@
 * Gated LDO
-.subckt ldo VSTORE VREF2 PBIAS EN ENB FB VOUT VSS
+.subckt ldo VSTORE VREF2 PBIAS RDY EN ENB FB VOUT VSS
 
 * bias legs switched by EN
 * Switch the legs at their drains. A switch at the sources leaves a node that only leakage defines
@@ -25,16 +25,16 @@ XM1 D1 FB TAIL VSS sg13_hv_nmos w=8u l=0.5u ng=2 ; small for the VREF2 kick
 XM2 D2 VREF2 TAIL VSS sg13_hv_nmos w=8u l=0.5u ng=2 ; small for the VREF2 kick
 XM3 MIRROR CASC D1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; low density, small VGS
 XM4 GATE CASC D2 VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; keeps the gate swing off VREF2
-XM5 MIRROR MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.5u ng=2 ; low VSG at a 1.1 V node, short to keep the mirror pole far above the crossover
-XM6 GATE MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.5u ng=2 ; matches XM5
+XM5 MIRROR MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.4u ng=2 ; low VSG at a 1.1 V node, minimum length for the mirror pole
+XM6 GATE MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.4u ng=2 ; matches XM5
 
 * pass device
-XMP VOUT GATE VSTORE VSTORE sg13_hv_pmos w=280u l=0.5u ng=14 ; 200 uA at VSD 0.3 V with the gate 130 mV over the amplifier floor, ss_cold
+XMP VOUT GATE VSTORE VSTORE sg13_hv_pmos w=280u l=0.4u ng=14 ; 200 uA at VSD 0.3 V over the amplifier floor at ss_cold, minimum length for less gate load
 
 * compensation and output capacitor
 * Keep XRZ near 1/gm of the input pair or below. A larger value lifts the 200 uA loop gain to a shelf
 * near 0 dB past the zero, and the crossover then runs out to the gate pole.
-XRZ GATE ZERO VSS rppd w=0.5u l=33u ; about 17 kOhm, zero near the output pole at 20 uA
+XRZ GATE ZERO VSS rppd w=0.5u l=31u ; about 16 kOhm, zero near the output pole at 20 uA, balanced against the 200 uA margin at ff_hot
 XCC ZERO VOUT cap_cmim w=29.4u l=29.4u ; 1.3 pF, crossover over 4 MHz with 7 nA PBIAS at ss_cold
 XCO VOUT VSS cap_cmim w=81.6u l=81.6u ; 10 pF
 
@@ -44,19 +44,42 @@ XPD VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ; sinks the pass leakage
 * pass-gate pre-bias
 * While off, the kept-alive tail flows from the replica through XM4 and XM2, so the pass device
 * idles at about 1.7 times the tail current.
-XPR PRE PRE VSTORE VSTORE sg13_hv_pmos w=188u l=0.5u ng=9 ; two thirds of the pass width
+XPR PRE PRE VSTORE VSTORE sg13_hv_pmos w=188u l=0.4u ng=9 ; two thirds of the pass width, same length
 XSP GATE EN PRE VSTORE sg13_hv_pmos w=2u l=0.5u ; switch, high gate levels
 XSN GATE ENB PRE VSS sg13_hv_nmos w=2u l=0.5u ; switch, pulls a low gate up after a burst
+
+* pass gate held at the node until ready
+* The switches above barely conduct below a 1.2 V node at ss_cold, and the gate then
+* lags a charging node by over 0.5 V, so the pass device drew several uA into the pull-down.
+XPU GATE RDY VSTORE VSTORE sg13_hv_pmos w=4u l=0.5u ; charges the gate and Miller load at 18 mV/us within 0.2 V of a 0.6 V node, ss_cold
 
 * slew assist
 * XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than
 * about 50 mV below VREF2, and the gate is then pulled down through XNL.
-XPA DETECT MIRROR VSTORE VSTORE sg13_hv_pmos w=20u l=0.5u ng=2 ; copy of XM5
-XNA DETECT NBIAS VSS VSS sg13_hv_nmos w=8u l=1u ; trips at about a fifth of the tail
+XPA DETECT MIRROR VSTORE VSTORE sg13_hv_pmos w=5u l=0.4u ; quarter copy of XM5, light on the mirror node
+XNA DETECT NBIAS VSS VSS sg13_hv_nmos w=2u l=1u ; scaled with XPA, trips at about a fifth of the tail
 XPI ASSIST DETECT VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ; inverter
 XNI ASSIST DETECT VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
 XNS GATE ASSIST ASSIST_D VSS sg13_hv_nmos w=4u l=0.5u ; switch
 XNL ASSIST_D NBIAS ASSIST_S VSS sg13_hv_nmos w=25u l=0.5u ; limits the assist to a few uA
 XNE ASSIST_S EN VSS VSS sg13_hv_nmos w=4u l=0.5u ; off in sleep
+
+* estimated wire loads
+* GATE crosses the 14 fingers of the pass device and reaches the switches, so it is the long run.
+Xw_gate GATE VSS cparasitic c=50f
+Xw_mirror MIRROR VSS cparasitic c=20f
+Xw_pre PRE VSS cparasitic c=20f
+Xw_nbias NBIAS VSS cparasitic c=15f
+Xw_d1 D1 VSS cparasitic c=10f
+Xw_d2 D2 VSS cparasitic c=10f
+Xw_tail TAIL VSS cparasitic c=10f
+Xw_casc CASC VSS cparasitic c=10f
+Xw_nbias_on NBIAS_ON VSS cparasitic c=5f
+Xw_casc_on CASC_ON VSS cparasitic c=5f
+Xw_zero ZERO VSS cparasitic c=5f
+Xw_detect DETECT VSS cparasitic c=5f
+Xw_assist ASSIST VSS cparasitic c=5f
+Xw_assist_d ASSIST_D VSS cparasitic c=5f
+Xw_assist_s ASSIST_S VSS cparasitic c=5f
 
 .ends ldo

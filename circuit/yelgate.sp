@@ -10,7 +10,7 @@ Xcmp VSTORE SENSE VREF PBIAS EN OUT VSS comparator
 Xbuf VSTORE OUT RDY EN ENB VSS enable_buffer
 
 * gated regulator, sensed at its own output
-Xldo VSTORE VREF2 PBIAS EN ENB VOUT VOUT VSS ldo
+Xldo VSTORE VREF2 PBIAS RDY EN ENB VOUT VOUT VSS ldo
 
 * estimated wire loads
 * Long runs (EN, ENB, PBIAS) cross the block, short ones stay near 5 fF.

@@ -27,7 +27,8 @@ Benb enb_src 0 V = v(vnode) * (1 - v(ectl))
 Ren en_src en 1k
 Renb enb_src enb 1k
 
-X1 vstore vref2 pbias en enb fb vout 0 ldo
+* RDY held at the node, reference ready
+X1 vstore vref2 pbias vstore en enb fb vout 0 ldo
 
 * loop broken at the feedback gate
 Vprobe fb vout dc 0 ac 1

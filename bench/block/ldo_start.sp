@@ -30,7 +30,8 @@ Benb enb_src 0 V = v(vstore) * (1 - v(ectl))
 Ren en_src en 1k
 Renb enb_src enb 1k
 
-X1 vstore vref2 pbias en enb vout vout 0 ldo
+* RDY held at the node, reference ready
+X1 vstore vref2 pbias vstore en enb vout vout 0 ldo
 
 * wire loads as at the top level
 Xw_vref2 vref2 0 cparasitic c=15f
