@@ -19,7 +19,8 @@ Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * 
 * running copy, node held at vdd from the start
 * Its core starts near the running point, so it gives the running VREF however the
 * start-up circuit behaves, and it is read 250 us after the start so that its legs
-* have settled. A DC operating point does not converge here.
+* have settled. A DC operating point does not converge on the extracted core, so the
+* transient starts from these initial conditions (uic), with every other node at zero.
 Vhold hsrc 0 {vdd}
 Rhold hsrc vhold 100
 Xstore2 vhold 0 cap_cmim w=856.3u l=856.3u
@@ -35,7 +36,7 @@ set wr_vecnames
 option numdgt=7
 
 * ramp from zero and read both references 50 us after it
-tran 10n $&hold_end 0 $&max_step
+tran 10n $&hold_end 0 $&max_step uic
 meas tran vref_late find v(x1.vref) at=$&read_at
 meas tran vref_op find v(x2.vref) at=$&hold_end
 let vref_ratio = vref_late / vref_op
