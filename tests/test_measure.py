@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from yelgate.measure import (MeasureError, logic_edges, read_wrdata, settling_time, value_at,
-                             worst_deviation)
+from yelgate.measure import (MeasureError, logic_edges, peak_value, read_wrdata, settling_time,
+                             value_at, worst_deviation)
 
 
 def ramp_with_enable(rise_at, fall_at, supply=1.5, stop=10e-6, points=2001):
@@ -87,6 +87,28 @@ def test_worst_deviation_window_only():
     assert worst_deviation(time, values, 1.5e-6, 9e-6, 0.8) == pytest.approx(0.0)
     with pytest.raises(MeasureError):
         worst_deviation(time, values, 5e-6, 4e-6, 0.8)
+
+
+def test_peak_known_and_both_orders():
+    print("peak: the higher of two bumps, in both orders")
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.full_like(time, 0.8)
+    values[(time > 2e-6) & (time < 3e-6)] = 0.830
+    values[(time > 5e-6) & (time < 6e-6)] = 0.846
+    assert peak_value(time, values, 1e-6, 9e-6) == pytest.approx(0.846)
+    assert peak_value(time, values[::-1], 1e-6, 9e-6) == pytest.approx(0.846)
+    assert peak_value(time, values, 1e-6, 4e-6) == pytest.approx(0.830)
+
+
+def test_peak_window_ends_interpolated():
+    print("peak: a rising ramp peaks at the interpolated end of the window")
+    time = np.linspace(0, 10e-6, 11)
+    values = 0.1 * time / 1e-6
+    assert peak_value(time, values, 2e-6, 4.5e-6) == pytest.approx(0.45)
+    with pytest.raises(MeasureError):
+        peak_value(time, values, 4e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        peak_value(time, values, 5e-6, 11e-6)
 
 
 def test_settling_exponential():

@@ -28,28 +28,112 @@ def slow_fall(vlow=1.21):
     return {"scale": time, "vstore": node, "en": enable}
 
 
+def slow_rise(vhigh=1.6):
+    time = np.linspace(0, 0.77e-3, 7701)
+    node = np.interp(time, [0, 0.1e-3, 0.11e-3, 0.66e-3, 0.77e-3], [0.0, 1.45, 1.585, 1.64, 1.75])
+    enable = np.where(node > vhigh, node, 0.0)
+    return {"scale": time, "vstore": node, "en": enable}
+
+
 def test_cycle_known_figures():
     print("cycle: one clean burst")
-    figures, problem = post.cycle_figures(synthetic_cycle(), slow_fall())
+    figures, problem = post.cycle_figures(synthetic_cycle(), slow_fall(), slow_rise())
     assert problem is None
     assert figures["rising_edges"] == 1 and figures["falling_edges"] == 1
     assert figures["vref"] == pytest.approx(0.4)
+    assert figures["venable"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["vhigh_static"] == pytest.approx(1.6, abs=1e-3)
     assert figures["vdisable"] == pytest.approx(1.2, abs=1e-3)
     assert figures["lag_mv"] == pytest.approx(10, abs=1.5)
+    assert figures["vout_peak"] == pytest.approx(0.8, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(150 * np.log(50), rel=0.02)
     assert figures["vout_error_mv"] == pytest.approx(800 * np.exp(-1e-6 / 150e-9), rel=0.05)
 
 
 def test_cycle_early_end_shows():
     print("cycle: a burst that ends at 1.45 V gives a negative lag and a high disable level")
-    figures, _ = post.cycle_figures(synthetic_cycle(vlow=1.45), slow_fall())
+    figures, _ = post.cycle_figures(synthetic_cycle(vlow=1.45), slow_fall(), slow_rise())
     assert figures["vdisable"] == pytest.approx(1.45, abs=1e-3)
     assert figures["lag_mv"] == pytest.approx(-240, abs=2)
 
 
+def test_cycle_enable_against_static_vhigh():
+    print("cycle: EN rises 40 mV above a 1.61 V static Vhigh")
+    record = synthetic_cycle()
+    time = record["scale"]
+    node = np.interp(time, [0, 170e-6, 185e-6, 190e-6, 220e-6], [0.0, 1.55, 1.70, 1.2, 1.3])
+    enable_at = time[np.argmax(node >= 1.65)]
+    record["vstore"] = node
+    record["en"] = np.where((time >= enable_at) & (time < 190e-6), node, 0.0)
+    figures, problem = post.cycle_figures(record, slow_fall(), slow_rise(vhigh=1.61))
+    assert problem is None
+    assert figures["venable"] == pytest.approx(1.65, abs=1e-3)
+    assert figures["vhigh_static"] == pytest.approx(1.61, abs=1e-3)
+    assert figures["rise_lag_mv"] == pytest.approx(40, abs=1)
+
+
+def test_cycle_enable_below_static_vhigh():
+    print("cycle: an enable under the static Vhigh gives a negative lag")
+    figures, _ = post.cycle_figures(synthetic_cycle(), slow_fall(), slow_rise(vhigh=1.63))
+    assert figures["rise_lag_mv"] == pytest.approx(-30, abs=1)
+
+
+def with_bumps(record, bumps):
+    time = record["scale"]
+    vout = record["vout"].copy()
+    for start, level in bumps:
+        vout[(time >= start) & (time < start + 50e-9)] = level
+    record["vout"] = vout
+    return record
+
+
+def test_cycle_peak_after_disable():
+    print("cycle: an overshoot 0.5 us after the disable edge is the peak")
+    record = with_bumps(synthetic_cycle(), [(185e-6, 0.83), (190.5e-6, 0.846)])
+    figures, _ = post.cycle_figures(record, slow_fall(), slow_rise())
+    assert figures["vout_peak"] == pytest.approx(0.846, abs=1e-4)
+
+
+def test_cycle_peak_worst_in_both_orders():
+    print("cycle: the higher of a burst peak and a late peak, in both orders")
+    record = with_bumps(synthetic_cycle(), [(185e-6, 0.85), (190.5e-6, 0.83)])
+    figures, _ = post.cycle_figures(record, slow_fall(), slow_rise())
+    assert figures["vout_peak"] == pytest.approx(0.85, abs=1e-4)
+
+
+def test_cycle_peak_window_ends():
+    print("cycle: peaks before the enable and 2 us after the disable are not read")
+    record = with_bumps(synthetic_cycle(), [(179e-6, 0.95), (192e-6, 0.9)])
+    figures, _ = post.cycle_figures(record, slow_fall(), slow_rise())
+    assert figures["vout_peak"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_cycle_slow_rise_never_enabled():
+    print("cycle: a slow rise without an enable fails")
+    rise = slow_rise()
+    rise["en"] = np.zeros_like(rise["en"])
+    with pytest.raises(MeasureError):
+        post.cycle_figures(synthetic_cycle(), slow_fall(), rise)
+
+
+def test_cycle_slow_rise_garbled(tmp_path):
+    print("cycle: a garbled slow-rise file fails")
+    record = synthetic_cycle(stop=215e-6)
+    rows = np.column_stack([record["scale"], record["vstore"], record["en"], record["vout"], record["vref"]])
+    np.savetxt(tmp_path / "cycle.dat", rows[::10], header="time v(vstore) v(en) v(vout) vref", comments="")
+    for name, ramp in [("slowfall.dat", slow_fall()), ("slowrise.dat", slow_rise(vhigh=1.62))]:
+        rows = np.column_stack([ramp["scale"], ramp["vstore"], ramp["en"]])
+        np.savetxt(tmp_path / name, rows, header="time v(vstore) v(en)", comments="")
+    figures, problem = post.run("cycle", str(tmp_path))
+    assert problem is None and figures["vhigh_static"] == pytest.approx(1.62, abs=1e-3)
+    (tmp_path / "slowrise.dat").write_text("time v(vstore) v(en)\n0 1.4 0\n1e-6 1.5\n2e-6 1.6 1.6\n")
+    with pytest.raises(MeasureError):
+        post.run("cycle", str(tmp_path))
+
+
 def test_cycle_second_rise_in_window():
     print("cycle: a second enable within 20 us of the fall is counted")
-    figures, _ = post.cycle_figures(synthetic_cycle(extra_rise=200e-6), slow_fall())
+    figures, _ = post.cycle_figures(synthetic_cycle(extra_rise=200e-6), slow_fall(), slow_rise())
     assert figures["rising_edges"] == 2
     assert figures["falling_edges"] == 2
 
@@ -57,14 +141,14 @@ def test_cycle_second_rise_in_window():
 def test_cycle_record_too_short():
     print("cycle: a record that ends inside the counting window fails")
     with pytest.raises(MeasureError):
-        post.cycle_figures(synthetic_cycle(stop=200e-6), slow_fall())
+        post.cycle_figures(synthetic_cycle(stop=200e-6), slow_fall(), slow_rise())
 
 
 def test_cycle_never_enabled():
     print("cycle: no enable gives counts and a problem")
     record = synthetic_cycle()
     record["en"] = np.zeros_like(record["en"])
-    figures, problem = post.cycle_figures(record, slow_fall())
+    figures, problem = post.cycle_figures(record, slow_fall(), slow_rise())
     assert figures == {"rising_edges": 0, "falling_edges": 0}
     assert problem
 

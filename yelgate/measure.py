@@ -125,6 +125,18 @@ def worst_deviation(time, values, start, stop, target):
     return float(np.max(np.abs(window - target)))
 
 
+def peak_value(time, values, start, stop):
+    """Highest value between start and stop, with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    window = np.concatenate(([value_at(time, values, start)], values[inside],
+                             [value_at(time, values, stop)]))
+    return float(window.max())
+
+
 def settling_time(time, values, start, stop, final, tolerance):
     """Time from start until values stay within tolerance times final up to stop.
 

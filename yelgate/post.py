@@ -7,7 +7,8 @@ Run by signoff after a deck, from the project root, as
 import os
 import sys
 
-from yelgate.measure import MeasureError, logic_edges, read_wrdata, settling_time, value_at, worst_deviation
+from yelgate.measure import (MeasureError, logic_edges, peak_value, read_wrdata, settling_time, value_at,
+                             worst_deviation)
 
 VOUT_TARGET_V = 0.800
 SETTLE_TOLERANCE = 0.02
@@ -16,6 +17,7 @@ ERROR_FROM_S = 1e-6
 FINAL_BEFORE_FALL_S = 50e-9
 EARLY_NODE_V = 1.45
 BEFORE_ENABLE_S = 100e-9
+PEAK_AFTER_FALL_S = 1e-6
 
 
 def _split(edges):
@@ -49,8 +51,8 @@ def threshold_levels(record):
     return vhigh, vlow
 
 
-def cycle_figures(record, slow_fall):
-    """Figures of one charge-and-burst cycle, with the static Vlow of a slow fall."""
+def cycle_figures(record, slow_fall, slow_rise):
+    """Figures of one charge-and-burst cycle, with the static thresholds of a slow fall and rise."""
     time = record["scale"]
     node, enable, vout, vref = record["vstore"], record["en"], record["vout"], record["vref"]
     edges = logic_edges(time, enable, node)
@@ -70,6 +72,7 @@ def cycle_figures(record, slow_fall):
         return figures, "EN never rose"
     rise = rises[0]
     figures["vref"] = value_at(time, vref, rise)
+    figures["venable"] = value_at(time, node, rise)
     later_falls = [fall for fall in falls if fall > rise]
     if not later_falls:
         return figures, "EN never fell after it rose"
@@ -83,9 +86,15 @@ def cycle_figures(record, slow_fall):
     figures["settle_ns"] = 1e9 * settling_time(time, vout, rise, fall - FINAL_BEFORE_FALL_S,
                                                final, SETTLE_TOLERANCE)
 
-    # disable point against the static Vlow
+    # highest output up to 1 us after the disable edge
+    figures["vout_peak"] = peak_value(time, vout, rise, fall + PEAK_AFTER_FALL_S)
+
+    # enable and disable points against the static thresholds
     figures["vdisable"] = value_at(time, node, fall)
     _, static_vlow = threshold_levels(slow_fall)
+    static_vhigh = rising_level(slow_rise)
+    figures["vhigh_static"] = static_vhigh
+    figures["rise_lag_mv"] = 1e3 * (figures["venable"] - static_vhigh)
     figures["vlow_static"] = static_vlow
     figures["lag_mv"] = 1e3 * (static_vlow - figures["vdisable"])
     return figures, None
@@ -119,7 +128,8 @@ def run(bench, directory):
     if bench == "cycle":
         record = _load(directory, "cycle.dat", ["vstore", "en", "vout", "vref"])
         slow_fall = _load(directory, "slowfall.dat", ["vstore", "en"])
-        return cycle_figures(record, slow_fall)
+        slow_rise = _load(directory, "slowrise.dat", ["vstore", "en"])
+        return cycle_figures(record, slow_fall, slow_rise)
     if bench == "thresholds":
         vhigh, vlow = threshold_levels(_load(directory, "ramp.dat", ["vstore", "en"]))
         return {"vhigh": vhigh, "vlow": vlow, "hysteresis": vhigh - vlow}, None
