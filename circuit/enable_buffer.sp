@@ -7,13 +7,30 @@ XMpb nand RDY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u ; minimum
 XMna nand IN mid VSS sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
 XMnb mid RDY VSS VSS sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
 
-* taper up to the EN and ENB loads
-* ENB comes one stage ahead of EN.
-XMp1 and nand VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u ; minimum, drives the ENB stage
-XMn1 and nand VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum
-XMp2 ENB and VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; 60 fF and the EN stage, about 4 ns at 1.4 V
-XMn2 ENB and VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; same
-XMp3 EN ENB VSTORE VSTORE sg13_hv_pmos w=1.6u l=0.4u ; 100 fF, about 4 ns at 1.4 V, under 20 ns at 1.0 V ss_cold
-XMn3 EN ENB VSS VSS sg13_hv_nmos w=0.8u l=0.45u ; same
+* taper up to the EN pin
+* EN falls with the node near 1.2 V and rises near 1.6 V, so the stages that pull EN down
+* are sized at the low node and the others at the high one.
+XMp1 on nand VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives the second stage and the ENB gate
+XMn1 on nand VSS VSS sg13_hv_nmos w=1u l=0.45u ; same
+XMp2 onb on VSTORE VSTORE sg13_hv_pmos w=6u l=0.4u ; lifts the output NMOS gates, sized at a 1.1 V node
+XMn2 onb on VSS VSS sg13_hv_nmos w=2u l=0.45u ; rising node, strong drive
+XMp3 EN onb VSTORE VSTORE sg13_hv_pmos w=24u l=0.4u ng=4 ; 5 pF rated load, 9 ns rise at a 1.64 V node, ss_cold
+XMn3 EN onb VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4 ; 5 pF rated load, 7 ns fall at a 1.15 V node, ss_cold
+
+* LDO disable, NOR of the early enable and the EN pin
+* ENB falls one stage after the early enable, ahead of EN. At the falling edge it waits for
+* the pin itself, so the load is off before the LDO is. The series PMOS are wide to keep that
+* wait short, because the pass device sources into the unloaded output until ENB rises.
+XMp4 enbp on VSTORE VSTORE sg13_hv_pmos w=8u l=0.4u ; series pair, ENB 1.5 ns after EN at tt, 5 ns at ss_cold
+XMp5 ENB EN enbp VSTORE sg13_hv_pmos w=8u l=0.4u ; same
+XMn4 ENB on VSS VSS sg13_hv_nmos w=1u l=0.45u ; 60 fF of switch gates and wire
+XMn5 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, only holds ENB low
+
+* estimated wire loads
+Xw_nand nand VSS cparasitic c=2f
+Xw_mid mid VSS cparasitic c=1f
+Xw_on on VSS cparasitic c=5f
+Xw_onb onb VSS cparasitic c=5f
+Xw_enbp enbp VSS cparasitic c=1f
 
 .ends enable_buffer

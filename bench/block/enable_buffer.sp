@@ -11,8 +11,9 @@ Vs vs 0 {vdd}
 Vm vs vb 0
 X1 vb in rdy en enb 0 enable_buffer
 
-* load EN and ENB
-Xl_en en 0 cparasitic c=100f
+* rated EN load and wire, ENB with the LDO switch gates
+Cen en 0 5p
+Xl_en en 0 cparasitic c=40f
 Xl_enb enb 0 cparasitic c=60f
 Vh half 0 {vdd / 2}
 Vlo lo 0 {vdd * 0.1}
@@ -40,6 +41,12 @@ meas tran t10f when v(en)=v(lo) fall=1
 let en_rise_ns = (t90r - t10r) * 1e9
 let en_fall_ns = (t10f - t90f) * 1e9
 
+* order ENB against EN, both positive when the LDO is on before EN rises and after it falls
+meas tran tenb_f when v(enb)=v(half) fall=1
+meas tran tenb_r when v(enb)=v(half) rise=1
+let enb_lead_ns = (ten_r - tenb_f) * 1e9
+let enb_lag_ns = (tenb_r - ten_f) * 1e9
+
 * average static current with EN low and with EN high
 meas tran ilow avg i(Vm) from=10u to=20u
 meas tran ihigh avg i(Vm) from=30u to=40u
@@ -54,6 +61,8 @@ echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "en_rise_ns = $&en_rise_ns"
 echo "en_fall_ns = $&en_fall_ns"
+echo "enb_lead_ns = $&enb_lead_ns"
+echo "enb_lag_ns = $&enb_lag_ns"
 echo "idd_low_pa = $&idd_low_pa"
 echo "idd_high_pa = $&idd_high_pa"
 echo "en_blocked = $&en_blocked"
