@@ -3,20 +3,25 @@
 .include circuit/yelgate.sp
 
 .param iload=200u
-.param rharvest=100k rfall=1e12
+.param rharvest=100k rfall=1e12 rrise=1e12
 
 * harvester, 2.0 V behind 100 kOhm
 Vharvest hsrc 0 pwl(0 0 1u 2.0)
 Rharvest hsrc vstore {rharvest}
 
-* slow-fall source, open during the cycle
+* slow-fall and slow-rise sources, open during the cycle
 Vfall fsrc 0 pwl(0 0 20u 1.45 100u 1.45 130u 1.75 150u 1.75 190u 1.32 310u 1.08)
 Rfall fsrc vstore {rfall}
+Vrise usrc 0 pwl(0 0 20u 1.45 100u 1.45 110u 1.585 660u 1.64 770u 1.75)
+Rrise usrc vstore {rrise}
 
 * storage capacitor, 1.1 nF
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
 X1 vstore vout en 0 yelgate
+
+* rated EN load, a load-switch gate
+Cen en 0 5p
 
 * load switched by EN, kept off a dead output
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
@@ -40,5 +45,13 @@ alterparam rfall=100
 reset
 tran 20n 310u 0 0.2u
 wrdata slowfall.dat v(vstore) v(en)
+destroy all
+
+* static Vhigh on a 0.1 mV/us rise, as in the thresholds bench
+alterparam rfall=1e12
+alterparam rrise=100
+reset
+tran 20n 770u 0 1u
+wrdata slowrise.dat v(vstore) v(en)
 .endc
 .end

@@ -8,6 +8,7 @@ Rramp rsrc vstore 100
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
 X1 vstore vout en 0 yelgate
+Cen en 0 5p
 Bload vout 0 I = 20u * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
 .save v(vstore) v(en)

@@ -13,6 +13,7 @@ Xcmp vstore sense vref pbias en out 0 comparator
 Xbuf vstore in rdy en enb 0 enable_buffer
 Xldo vstore vref2 pbias en enb vout vout 0 ldo
 Bload vout 0 I = 20u * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
+Cen en 0 5p
 
 * buffer input toggled from outside, comparator output on a dummy load
 Vin insrc 0 pwl(0 0 100u 0 100.01u 1.6 120u 1.6 120.01u 0)

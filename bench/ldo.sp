@@ -27,6 +27,9 @@ Xw_vout vout 0 cparasitic c=20f
 
 Bload vout 0 I = {iload} * tanh(max(v(vout), 0) / 0.05)
 
+* rated EN load
+Cen en 0 5p
+
 * running point of the reference core
 .nodeset v(xref.pg)={vdd - 0.65} v(xref.ng)=0.47 v(xref.rs)=0.08 v(xref.vbe)=0.57 v(vref)=0.4 v(vref2)=0.8 v(pbias)={vdd - 0.65} v(xref.alive)={vdd} v(xref.start)=0 v(xref.timer)={vdd} v(xref.rdyb)=0 v(rdy)={vdd} v(xref.room)={vdd} v(xref.nand1)=0
 

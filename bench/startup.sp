@@ -14,6 +14,7 @@ Rramp rsrc vstore 100
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
 X1 vstore vout en 0 yelgate
+Cen en 0 5p
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
 * running copy, node held at vdd from the start
@@ -24,6 +25,7 @@ Vhold hsrc 0 {vdd}
 Rhold hsrc vhold 100
 Xstore2 vhold 0 cap_cmim w=856.3u l=856.3u
 X2 vhold vout2 en2 0 yelgate
+Cen2 en2 0 5p
 Bload2 vout2 0 I = {iload} * 0.5 * (1 + tanh((v(en2) - 0.5 * v(vhold)) / 0.03)) * tanh(max(v(vout2), 0) / 0.05)
 .ic v(vhold)={vdd} v(x2.xref.pg)={vdd - 0.65} v(x2.xref.ng)=0.47 v(x2.xref.rs)=0.08 v(x2.xref.vbe)=0.57 v(x2.vref)=0.4 v(x2.vref2)=0.8 v(x2.pbias)={vdd - 0.65} v(x2.xref.alive)={vdd} v(x2.xref.timer)={vdd} v(x2.rdy)={vdd}
 
