@@ -12,7 +12,7 @@ Rharvest hsrc vstore {rharvest}
 * slow-fall and slow-rise sources, open during the cycle
 Vfall fsrc 0 pwl(0 0 20u 1.45 100u 1.45 130u 1.75 150u 1.75 190u 1.32 310u 1.08)
 Rfall fsrc vstore {rfall}
-Vrise usrc 0 pwl(0 0 20u 1.45 100u 1.45 110u 1.585 660u 1.64 770u 1.75)
+Vrise usrc 0 pwl(0 0 20u 1.45 100u 1.45 110u 1.57 1010u 1.66 1100u 1.75)
 Rrise usrc vstore {rrise}
 
 * storage capacitor, 1.1 nF
@@ -51,7 +51,7 @@ destroy all
 alterparam rfall=1e12
 alterparam rrise=100
 reset
-tran 20n 770u 0 1u
+tran 20n 1100u 0 1u
 wrdata slowrise.dat v(vstore) v(en)
 .endc
 .end

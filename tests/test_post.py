@@ -29,8 +29,8 @@ def slow_fall(vlow=1.21):
 
 
 def slow_rise(vhigh=1.6):
-    time = np.linspace(0, 0.77e-3, 7701)
-    node = np.interp(time, [0, 0.1e-3, 0.11e-3, 0.66e-3, 0.77e-3], [0.0, 1.45, 1.585, 1.64, 1.75])
+    time = np.linspace(0, 1.1e-3, 11001)
+    node = np.interp(time, [0, 0.1e-3, 0.11e-3, 1.01e-3, 1.1e-3], [0.0, 1.45, 1.57, 1.66, 1.75])
     enable = np.where(node > vhigh, node, 0.0)
     return {"scale": time, "vstore": node, "en": enable}
 
