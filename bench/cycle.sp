@@ -3,17 +3,15 @@
 .include circuit/yelgate.sp
 
 .param iload=200u
-.param rharvest=100k rfall=1e12 rrise=1e12
+.param rharvest=100k rfall=1e12
 
 * harvester, 2.0 V behind 100 kOhm
 Vharvest hsrc 0 pwl(0 0 1u 2.0)
 Rharvest hsrc vstore {rharvest}
 
-* slow-fall and slow-rise sources, open during the cycle
+* slow-fall source, open during the cycle
 Vfall fsrc 0 pwl(0 0 20u 1.45 100u 1.45 130u 1.75 150u 1.75 190u 1.32 310u 1.08)
 Rfall fsrc vstore {rfall}
-Vrise usrc 0 pwl(0 0 20u 1.45 100u 1.45 110u 1.57 1010u 1.66 1100u 1.75)
-Rrise usrc vstore {rrise}
 
 * storage capacitor, 1.1 nF
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
@@ -45,13 +43,5 @@ alterparam rfall=100
 reset
 tran 20n 310u 0 0.2u
 wrdata slowfall.dat v(vstore) v(en)
-destroy all
-
-* static Vhigh on a 0.1 mV/us rise, as in the thresholds bench
-alterparam rfall=1e12
-alterparam rrise=100
-reset
-tran 20n 1100u 0 1u
-wrdata slowrise.dat v(vstore) v(en)
 .endc
 .end

@@ -28,21 +28,13 @@ def slow_fall(vlow=1.21):
     return {"scale": time, "vstore": node, "en": enable}
 
 
-def slow_rise(vhigh=1.6):
-    time = np.linspace(0, 1.1e-3, 11001)
-    node = np.interp(time, [0, 0.1e-3, 0.11e-3, 1.01e-3, 1.1e-3], [0.0, 1.45, 1.57, 1.66, 1.75])
-    enable = np.where(node > vhigh, node, 0.0)
-    return {"scale": time, "vstore": node, "en": enable}
-
-
 def test_cycle_known_figures():
     print("cycle: one clean burst")
-    figures, problem = post.cycle_figures(synthetic_cycle(), slow_fall(), slow_rise())
+    figures, problem = post.cycle_figures(synthetic_cycle(), slow_fall())
     assert problem is None
     assert figures["rising_edges"] == 1 and figures["falling_edges"] == 1
     assert figures["vref"] == pytest.approx(0.4)
     assert figures["venable"] == pytest.approx(1.6, abs=1e-3)
-    assert figures["vhigh_static"] == pytest.approx(1.6, abs=1e-3)
     assert figures["vdisable"] == pytest.approx(1.2, abs=1e-3)
     assert figures["lag_mv"] == pytest.approx(10, abs=1.5)
     assert figures["vout_peak"] == pytest.approx(0.8, abs=1e-3)
@@ -52,30 +44,33 @@ def test_cycle_known_figures():
 
 def test_cycle_early_end_shows():
     print("cycle: a burst that ends at 1.45 V gives a negative lag and a high disable level")
-    figures, _ = post.cycle_figures(synthetic_cycle(vlow=1.45), slow_fall(), slow_rise())
+    figures, _ = post.cycle_figures(synthetic_cycle(vlow=1.45), slow_fall())
     assert figures["vdisable"] == pytest.approx(1.45, abs=1e-3)
     assert figures["lag_mv"] == pytest.approx(-240, abs=2)
 
 
-def test_cycle_enable_against_static_vhigh():
-    print("cycle: EN rises 40 mV above a 1.61 V static Vhigh")
+def test_cycle_enable_level_on_the_rising_edge():
+    print("cycle: EN rises at a 1.65 V node on the way up, not at the 1.2 V disable")
     record = synthetic_cycle()
     time = record["scale"]
     node = np.interp(time, [0, 170e-6, 185e-6, 190e-6, 220e-6], [0.0, 1.55, 1.70, 1.2, 1.3])
     enable_at = time[np.argmax(node >= 1.65)]
     record["vstore"] = node
     record["en"] = np.where((time >= enable_at) & (time < 190e-6), node, 0.0)
-    figures, problem = post.cycle_figures(record, slow_fall(), slow_rise(vhigh=1.61))
+    figures, problem = post.cycle_figures(record, slow_fall())
     assert problem is None
     assert figures["venable"] == pytest.approx(1.65, abs=1e-3)
-    assert figures["vhigh_static"] == pytest.approx(1.61, abs=1e-3)
-    assert figures["rise_lag_mv"] == pytest.approx(40, abs=1)
+    assert figures["vdisable"] == pytest.approx(1.2, abs=2e-3)
 
 
-def test_cycle_enable_below_static_vhigh():
-    print("cycle: an enable under the static Vhigh gives a negative lag")
-    figures, _ = post.cycle_figures(synthetic_cycle(), slow_fall(), slow_rise(vhigh=1.63))
-    assert figures["rise_lag_mv"] == pytest.approx(-30, abs=1)
+def test_cycle_enable_level_without_a_fall():
+    print("cycle: an enable that never ends still gives its level, and a problem")
+    record = synthetic_cycle()
+    record["en"] = np.where(record["scale"] >= 180e-6, record["vstore"], 0.0)
+    figures, problem = post.cycle_figures(record, slow_fall())
+    assert problem
+    assert figures["venable"] == pytest.approx(1.6, abs=1e-3)
+    assert "vout_peak" not in figures
 
 
 def with_bumps(record, bumps):
@@ -90,50 +85,48 @@ def with_bumps(record, bumps):
 def test_cycle_peak_after_disable():
     print("cycle: an overshoot 0.5 us after the disable edge is the peak")
     record = with_bumps(synthetic_cycle(), [(185e-6, 0.83), (190.5e-6, 0.846)])
-    figures, _ = post.cycle_figures(record, slow_fall(), slow_rise())
+    figures, _ = post.cycle_figures(record, slow_fall())
     assert figures["vout_peak"] == pytest.approx(0.846, abs=1e-4)
 
 
 def test_cycle_peak_worst_in_both_orders():
     print("cycle: the higher of a burst peak and a late peak, in both orders")
     record = with_bumps(synthetic_cycle(), [(185e-6, 0.85), (190.5e-6, 0.83)])
-    figures, _ = post.cycle_figures(record, slow_fall(), slow_rise())
+    figures, _ = post.cycle_figures(record, slow_fall())
     assert figures["vout_peak"] == pytest.approx(0.85, abs=1e-4)
 
 
 def test_cycle_peak_window_ends():
     print("cycle: peaks before the enable and 2 us after the disable are not read")
     record = with_bumps(synthetic_cycle(), [(179e-6, 0.95), (192e-6, 0.9)])
-    figures, _ = post.cycle_figures(record, slow_fall(), slow_rise())
+    figures, _ = post.cycle_figures(record, slow_fall())
     assert figures["vout_peak"] == pytest.approx(0.8, abs=1e-3)
 
 
-def test_cycle_slow_rise_never_enabled():
-    print("cycle: a slow rise without an enable fails")
-    rise = slow_rise()
-    rise["en"] = np.zeros_like(rise["en"])
-    with pytest.raises(MeasureError):
-        post.cycle_figures(synthetic_cycle(), slow_fall(), rise)
-
-
-def test_cycle_slow_rise_garbled(tmp_path):
-    print("cycle: a garbled slow-rise file fails")
+def test_cycle_files_missing_or_garbled(tmp_path):
+    print("cycle: a cycle file without VOUT, or with a garbled VOUT row, fails")
     record = synthetic_cycle(stop=215e-6)
-    rows = np.column_stack([record["scale"], record["vstore"], record["en"], record["vout"], record["vref"]])
-    np.savetxt(tmp_path / "cycle.dat", rows[::10], header="time v(vstore) v(en) v(vout) vref", comments="")
-    for name, ramp in [("slowfall.dat", slow_fall()), ("slowrise.dat", slow_rise(vhigh=1.62))]:
-        rows = np.column_stack([ramp["scale"], ramp["vstore"], ramp["en"]])
-        np.savetxt(tmp_path / name, rows, header="time v(vstore) v(en)", comments="")
+    ramp = slow_fall()
+    rows = np.column_stack([ramp["scale"], ramp["vstore"], ramp["en"]])
+    np.savetxt(tmp_path / "slowfall.dat", rows, header="time v(vstore) v(en)", comments="")
+    rows = np.column_stack([record["scale"], record["vstore"], record["en"], record["vout"], record["vref"]])[::10]
+    np.savetxt(tmp_path / "cycle.dat", rows, header="time v(vstore) v(en) v(vout) vref", comments="")
     figures, problem = post.run("cycle", str(tmp_path))
-    assert problem is None and figures["vhigh_static"] == pytest.approx(1.62, abs=1e-3)
-    (tmp_path / "slowrise.dat").write_text("time v(vstore) v(en)\n0 1.4 0\n1e-6 1.5\n2e-6 1.6 1.6\n")
+    assert problem is None and figures["venable"] == pytest.approx(1.6, abs=2e-3)
+    np.savetxt(tmp_path / "cycle.dat", rows[:, [0, 1, 2, 4]], header="time v(vstore) v(en) vref", comments="")
+    with pytest.raises(MeasureError):
+        post.run("cycle", str(tmp_path))
+    np.savetxt(tmp_path / "cycle.dat", rows, header="time v(vstore) v(en) v(vout) vref", comments="")
+    text = (tmp_path / "cycle.dat").read_text().splitlines()
+    text[5000] = text[5000].rsplit(" ", 2)[0] + " 0.8x 0.4"
+    (tmp_path / "cycle.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError):
         post.run("cycle", str(tmp_path))
 
 
 def test_cycle_second_rise_in_window():
     print("cycle: a second enable within 20 us of the fall is counted")
-    figures, _ = post.cycle_figures(synthetic_cycle(extra_rise=200e-6), slow_fall(), slow_rise())
+    figures, _ = post.cycle_figures(synthetic_cycle(extra_rise=200e-6), slow_fall())
     assert figures["rising_edges"] == 2
     assert figures["falling_edges"] == 2
 
@@ -141,14 +134,14 @@ def test_cycle_second_rise_in_window():
 def test_cycle_record_too_short():
     print("cycle: a record that ends inside the counting window fails")
     with pytest.raises(MeasureError):
-        post.cycle_figures(synthetic_cycle(stop=200e-6), slow_fall(), slow_rise())
+        post.cycle_figures(synthetic_cycle(stop=200e-6), slow_fall())
 
 
 def test_cycle_never_enabled():
     print("cycle: no enable gives counts and a problem")
     record = synthetic_cycle()
     record["en"] = np.zeros_like(record["en"])
-    figures, problem = post.cycle_figures(record, slow_fall(), slow_rise())
+    figures, problem = post.cycle_figures(record, slow_fall())
     assert figures == {"rising_edges": 0, "falling_edges": 0}
     assert problem
 

@@ -51,8 +51,8 @@ def threshold_levels(record):
     return vhigh, vlow
 
 
-def cycle_figures(record, slow_fall, slow_rise):
-    """Figures of one charge-and-burst cycle, with the static thresholds of a slow fall and rise."""
+def cycle_figures(record, slow_fall):
+    """Figures of one charge-and-burst cycle, with the static Vlow of a slow fall."""
     time = record["scale"]
     node, enable, vout, vref = record["vstore"], record["en"], record["vout"], record["vref"]
     edges = logic_edges(time, enable, node)
@@ -89,12 +89,9 @@ def cycle_figures(record, slow_fall, slow_rise):
     # highest output up to 1 us after the disable edge
     figures["vout_peak"] = peak_value(time, vout, rise, fall + PEAK_AFTER_FALL_S)
 
-    # enable and disable points against the static thresholds
+    # disable point against the static Vlow
     figures["vdisable"] = value_at(time, node, fall)
     _, static_vlow = threshold_levels(slow_fall)
-    static_vhigh = rising_level(slow_rise)
-    figures["vhigh_static"] = static_vhigh
-    figures["rise_lag_mv"] = 1e3 * (figures["venable"] - static_vhigh)
     figures["vlow_static"] = static_vlow
     figures["lag_mv"] = 1e3 * (static_vlow - figures["vdisable"])
     return figures, None
@@ -128,8 +125,7 @@ def run(bench, directory):
     if bench == "cycle":
         record = _load(directory, "cycle.dat", ["vstore", "en", "vout", "vref"])
         slow_fall = _load(directory, "slowfall.dat", ["vstore", "en"])
-        slow_rise = _load(directory, "slowrise.dat", ["vstore", "en"])
-        return cycle_figures(record, slow_fall, slow_rise)
+        return cycle_figures(record, slow_fall)
     if bench == "thresholds":
         vhigh, vlow = threshold_levels(_load(directory, "ramp.dat", ["vstore", "en"]))
         return {"vhigh": vhigh, "vlow": vlow, "hysteresis": vhigh - vlow}, None
