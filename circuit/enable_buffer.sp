@@ -26,6 +26,11 @@ XMp5 ENB EN enbp VSTORE sg13_hv_pmos w=8u l=0.4u ; same
 XMn4 ENB on VSS VSS sg13_hv_nmos w=1u l=0.45u ; 60 fF of switch gates and wire
 XMn5 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, only holds ENB low
 
+* tie the series node up while both PMOS are off
+* Left to leakage alone, it stopped the operating point of every enabled bench (gmin and
+* source stepping both failed). It carries current only in the few ns after the rising edge.
+XMl enbp VSS VSTORE VSTORE sg13_hv_pmos w=0.5u l=10u ; about 1 uA, small against XMn4
+
 * estimated wire loads
 Xw_nand nand VSS cparasitic c=2f
 Xw_mid mid VSS cparasitic c=1f
