@@ -18,6 +18,9 @@ Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
 X1 vstore vout en 0 yelgate
 
+* rated EN load, a load-switch gate
+Cen en 0 5p
+
 * load switched by EN, kept off a dead output
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 

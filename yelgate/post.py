@@ -7,7 +7,8 @@ Run by signoff after a deck, from the project root, as
 import os
 import sys
 
-from yelgate.measure import MeasureError, logic_edges, read_wrdata, settling_time, value_at, worst_deviation
+from yelgate.measure import (MeasureError, logic_edges, peak_value, read_wrdata, settling_time, value_at,
+                             worst_deviation)
 
 VOUT_TARGET_V = 0.800
 SETTLE_TOLERANCE = 0.02
@@ -16,6 +17,7 @@ ERROR_FROM_S = 1e-6
 FINAL_BEFORE_FALL_S = 50e-9
 EARLY_NODE_V = 1.45
 BEFORE_ENABLE_S = 100e-9
+PEAK_AFTER_FALL_S = 1e-6
 
 
 def _split(edges):
@@ -70,6 +72,7 @@ def cycle_figures(record, slow_fall):
         return figures, "EN never rose"
     rise = rises[0]
     figures["vref"] = value_at(time, vref, rise)
+    figures["venable"] = value_at(time, node, rise)
     later_falls = [fall for fall in falls if fall > rise]
     if not later_falls:
         return figures, "EN never fell after it rose"
@@ -82,6 +85,9 @@ def cycle_figures(record, slow_fall):
     final = value_at(time, vout, fall - FINAL_BEFORE_FALL_S)
     figures["settle_ns"] = 1e9 * settling_time(time, vout, rise, fall - FINAL_BEFORE_FALL_S,
                                                final, SETTLE_TOLERANCE)
+
+    # highest output up to 1 us after the disable edge
+    figures["vout_peak"] = peak_value(time, vout, rise, fall + PEAK_AFTER_FALL_S)
 
     # disable point against the static Vlow
     figures["vdisable"] = value_at(time, node, fall)
