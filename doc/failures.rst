@@ -327,3 +327,98 @@ still 4 mV low 25 us after RDY rose at ss_cold. Fix: 4 um fingers as in the
 schematic, and a bus order that keeps the switching nets away from the core nets.
 The pmosHV PCells at a pitch of w + 0.95 um also left 0.15 um pSD gaps (pSD.b), now
 filled with one pSD shape a row.
+
+LDO drew several microamps while the node charged
+-------------------------------------------------
+
+With the node ramped to 1.05 V and held at ss_cold, and EN low throughout, the LDO
+alone drew 0.41, 2.5, 11.7, 7.1, 3.6, 1.0 and 0.06 uA at 60, 80, 100, 120, 150, 200
+and 290 us. The 100 kOhm harvester gives 9 to 10 uA near 1 V. In the powerup bench
+at ss_cold the pass gate sat at 0.36 V with the node at 0.99 V, the IP drew 6.0 to
+6.8 uA from 90 us on, and the node had reached only 1.117 V after 154 us.
+
+Cause: while the IP is off, the pass gate follows the node only through the PRE
+diode and the XSP and XSN switches, which barely conduct below a 1.2 V node at
+ss_cold. The pass device then drew into the XPD pull-down.
+
+Fix: XPU, a 4/0.5 um PMOS driven by RDY, holds the gate at the node until RDY rises.
+The LDO takes RDY as a new port. The powerup bench gave 0.613 uA (tt), 0.666 uA
+(ss_cold) and 1.533 uA (ff_hot), where the ff_hot peak came from the reference's RDY
+edge (1.552 uA without XPU, next entries).
+
+No LDO operating point on the extracted reference
+-------------------------------------------------
+
+With the reference extracted, the ldo bench gave no value at 3 of its 18 points. At
+tt (20 uA, 1.4 V) and ff_hot (20 uA, 1.1 V) the run stopped with "Transient op
+failed, timestep too small". At ss_cold (20 uA, 1.1 V) the 10 us transient fallback
+left VREF2 at 1.019 V and VOUT at 0.29 V, so no crossover was found. Newton, gmin
+stepping and source stepping all failed on the extracted reference, and the default
+transient fallback was too short for its core.
+
+Fix: the bench sets ``optran 1 1 1 100n 300u 20u``, a 300 us transient operating
+point. The three points then gave 63.7, 72.9 and 53.9 degrees, in line with their
+neighbours, at about 2 minutes a point.
+
+Startup bench without an operating point on the extracted core
+--------------------------------------------------------------
+
+The startup bench stopped before its transient at tt with "Transient op failed,
+timestep too small", after gmin and source stepping had failed (singular matrix at
+nets of the extracted divider, and at internal nodes of its rhigh and MOS models).
+KLU and the default solver failed alike, and ``rshunt=1e15`` did not help, because
+it does not reach the internal nodes of the models. The bench had never used the
+initial conditions it sets for its running copy: without ``uic`` they only
+constrained the operating point.
+
+Fix: the transient starts from the initial conditions (``uic``), with every node of
+the ramped copy at zero, which is its true state. At tt the ratio was 1.00498 for
+the 1 us ramp and 1.00004 for the 1 ms ramp, and the running copy read 0.39997 V,
+as the extracted reference's own bench does (copies of the startup deck, KLU).
+
+VOUT dip at the disable edge with a loaded EN pin
+-------------------------------------------------
+
+A copy of the cycle deck with 1 pF from EN to ground (ss_cold, 200 uA) gave a burst
+error of 81.3 mV, against 24.9 mV without the load. VOUT fell to 0.719 V just before
+EN crossed half the node and rose to 0.889 V just after. ENB turned the LDO off one
+stage before EN, and the 1.6/0.8 um EN stage was slow to discharge the pin, so the
+load drew from an LDO that was already off.
+
+Fix: EN has its own output stage (24/24 um) rated for 5 pF. ENB is a NOR of the
+early enable and the EN pin, so it falls ahead of EN and rises only after the pin
+has fallen. Every whole-circuit bench puts 5 pF on EN. On the schematic at 200 uA
+the cycle's burst error was 13.3, 18.1 and 11.9 mV at tt, ss_cold and ff_hot,
+against 18.5, 23.3 and 17.3 mV with the previous buffer and no pin load (copies of
+the cycle deck, ``--schematic``). The disable lag moved by at most 0.2 mV.
+
+Operating point of the enabled buffer
+-------------------------------------
+
+With EN high, the series node of the ENB NOR lay between two off PMOS, and only
+leakage defined it. In the ldo bench gmin and source stepping failed, and the
+transient operating point left VREF2 at 1.09 V. Fix: a 0.5/10 um PMOS ties that node
+to the supply. It carries current only in the few nanoseconds after the rising edge.
+
+VOUT peak after the disable edge (open)
+---------------------------------------
+
+The row vout_peak missed at 200 uA with 0.886, 0.909 and 0.856 V at tt, ss_cold and
+ff_hot, and at 20 uA at ff_hot with 0.846 V, 194 ns after the rising edge, in the LDO
+start (cycle, ``--schematic``). After ENB rises, XSN lifts the pass gate only to ENB
+minus an NMOS threshold, and XSP does not conduct at a low node. At ss_cold the gate
+stays near 0.45 V and the pass device sources into the unloaded output, which only
+XPD sinks. VOUT peaks about 20 ns after the fall and takes about 1 us to come back.
+
+Attempts:
+
+1. An LDO-alone deck with the node held at 1.15 V and ENB moved from 8 ns before to
+   7 ns after the EN midpoint. Peaks were 0.856 to 0.886 V at ff_hot and 0.895 to
+   0.909 V at ss_cold, lowest at about 3 ns before. With ENB 8 ns early, VOUT fell to
+   0.773 V before the load was off.
+2. The NOR series PMOS widened from 4 to 8 um. The ss_cold 200 uA peak went from
+   0.9125 to 0.9090 V.
+
+The previous buffer gave 0.880, 0.902 and 0.842 V at 200 uA. Meeting the row needs
+a stronger pull-up of the pass gate at the disable, inside the LDO. vout_peak
+stands in signoff/pending.

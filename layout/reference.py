@@ -60,15 +60,18 @@ CAPACITORS = {"XCs": ("VSTORE", "RS"), "XCal": ("ALIVE", "VSS"), "XCr": ("VREF",
 PORTS = ("VSTORE", "VREF", "VREF2", "PBIAS", "RDY", "VSS")
 
 # Track order, nearest the devices first in a channel and bottom up on the bus
-# The switching nets are kept off the core and output nets, RDY sits beside VSS
-# and away from RDYB, and RDYB beside VSTORE or PBIAS. In extracted tt and ss_cold
-# runs of the VREF testbench with RDY beside PG, VREF was still 4 mV low 25 us
-# after RDY rose, and with RDYB beside VSS, RDY followed the node up to 0.79 V
+# Nets held to ground (NG, RS, VBE, VREF, VREF2) are kept apart from the nets that
+# follow the node (PG, PBIAS, DSRC, ROOM, ALIVE, TIMER, RDY in a burst) by static
+# nets or VSS. With NG beside PG on the bus, 40 fF from PG, PBIAS and VSTORE pulled
+# NG down as the node fell, and VREF sagged 36 mV through the 20 uA burst at tt.
+# RDY sits beside VSS and away from RDYB, and RDYB beside VSTORE. In extracted tt
+# and ss_cold runs of the VREF testbench with RDY beside PG, VREF was still 4 mV low
+# 25 us after RDY rose, and with RDYB beside VSS, RDY followed the node up to 0.79 V
 # in the first us of the ramp.
-QUIET = ["PG", "NG", "RS", "VBE", "VREF", "VREF2", "DSRC", "PBIAS"]
-SWITCHING = ["RDYB", "ROOM", "BOOST", "NAND1", "ALIVE", "START", "TIMER", "RDY"]
-BUS_ORDER = ["RDY", "VSS", "PBIAS", "DSRC", "TIMER", "START", "ALIVE", "NAND1", "BOOST", "ROOM",
-             "RDYB", "VSTORE", "PG", "NG", "RS", "VBE", "VREF", "VREF2"]
+TRACK_ORDER = ["VREF2", "VREF", "RS", "NG", "START", "NAND1", "BOOST", "VBE", "PG", "DSRC",
+               "PBIAS", "RDYB", "ROOM", "ALIVE", "TIMER", "RDY"]
+BUS_ORDER = ["RDY", "VSS", "NG", "RS", "VBE", "VREF", "VREF2", "START", "NAND1", "BOOST",
+             "RDYB", "VSTORE", "PG", "PBIAS", "DSRC", "ROOM", "ALIVE", "TIMER"]
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
@@ -274,7 +277,7 @@ print("placing the mirror array")
 mirror_w, mirror_l = SIZES["mirror_unit"]
 for leg, (net, units) in MIRROR_LEGS.items():
     assert sum(row.count(leg) for row in MIRROR_ROWS) == units, leg
-mirror_nets = sorted({net for net, _ in MIRROR_LEGS.values()} | {"PG"}, key=(QUIET + SWITCHING).index)
+mirror_nets = sorted({net for net, _ in MIRROR_LEGS.values()} | {"PG"}, key=TRACK_ORDER.index)
 x0, y0 = 0.0, 0.0
 bottom = Channel([], y0 + 1.6, -1, rail="VSTORE", tap="n")
 row0_y = y0 + 1.6
@@ -338,7 +341,7 @@ core_height = max(core_l, xn2_l) + 0.68
 x0 = next_x + 2.0
 bottom = Channel(["RS"], y0 + 2.4, -1, rail="VSS", tap="p")
 row0_y = y0 + 2.4
-middle = Channel(["NG", "PG"], row0_y + core_height, 1)
+middle = Channel(["NG", "RS", "PG"], row0_y + core_height, 1)
 row1_y = middle.far + 0.6
 top_rail = Channel(["RS"], row1_y + core_height, 1, rail="VSS", tap="p")
 for legs, y, flip in ((CORE_ROWS[0], row0_y, False), (CORE_ROWS[1], row1_y, True)):
@@ -377,7 +380,7 @@ def single_row(devices, x0, kind, rail):
                 upper_nets.append(net)
     bottom = Channel(source_nets, y0 + 1.6 + 0.8 * len(source_nets), -1, rail=rail, tap="n" if kind == "p" else "p")
     row_y = y0 + 1.6 + 0.8 * len(source_nets)
-    upper = Channel(sorted(upper_nets, key=(QUIET + SWITCHING).index), row_y + tallest, 1)
+    upper = Channel(sorted(upper_nets, key=TRACK_ORDER.index), row_y + tallest, 1)
     x = x0 + 1.0
     groups = [[]]
     for (name, _, drain, gate, source), (w, l) in zip(devices, sizes):
