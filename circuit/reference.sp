@@ -106,7 +106,7 @@ XPd2 ROOM VREF DSRC VSTORE sg13_hv_pmos w=8u l=0.45u ; W/L as the pair's sleep d
 XNd ROOM NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core unit, about half of the PBIAS unit
 
 * drive RDY
-XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives the buffer NAND and 10 fF of wire
+XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=0.5u l=10u ; weak, at most 0.28 uA fully on at ff_hot and a 1.2 V node, so no crowbar peak
 XNi2 RDY RDYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 .ends reference
