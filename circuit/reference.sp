@@ -106,7 +106,10 @@ XPd2 ROOM VREF DSRC VSTORE sg13_hv_pmos w=8u l=0.45u ; W/L as the pair's sleep d
 XNd ROOM NG VSS VSS sg13_hv_nmos w=2u l=5u ; one core unit, about half of the PBIAS unit
 
 * drive RDY
-XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=0.5u l=10u ; weak, at most 0.28 uA fully on at ff_hot and a 1.2 V node, so no crowbar peak
+* RDYB crosses mid-rail slowly on the timer ramp. A 1/0.4 um pull-up drew a 1.1 uA
+* crowbar peak there at ff_hot, so the pull-up is long and the pull-down stays short
+* to hold RDY low on a fast ramp.
+XPi2 RDY RDYB VSTORE VSTORE sg13_hv_pmos w=0.5u l=10u ; 0.28 uA fully on at ff_hot and a 1.2 V node, which bounds the stage current
 XNi2 RDY RDYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 .ends reference
