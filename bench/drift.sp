@@ -1,4 +1,4 @@
-* Yelgate Vhigh at 0 and 70 C
+* Yelgate Vhigh over 0 to 70 C
 .include circuit/comparator.sp
 .include circuit/yelgate.sp
 
@@ -17,17 +17,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* cold end of the range
-option temp=0
-tran 20n 3100u 0 1u
-wrdata cold.dat v(vstore) v(en)
-destroy all
-
-* hot end of the range
-* reset restores the deck's .temp, so the temperature is set after it
-reset
-option temp=70
-tran 20n 3100u 0 1u
-wrdata hot.dat v(vstore) v(en)
+* run the ramp at 0, 27 and 70 C
+* reset restores the deck's .temp, so each temperature is set after it
+foreach temperature 0 27 70
+  echo "drift: ramp at $temperature C"
+  reset
+  option temp=$temperature
+  tran 20n 3100u 0 1u
+  wrdata drift_{$temperature}c.dat v(vstore) v(en)
+  destroy all
+end
 .endc
 .end

@@ -96,6 +96,51 @@ def test_rising_level_never_enabled():
         post.rising_level({"scale": time, "vstore": node, "en": np.zeros_like(node)})
 
 
+def write_drift_ramp(directory, temperature, vhigh):
+    time = np.linspace(0, 3.1e-3, 3101)
+    node = np.interp(time, [0, 20e-6, 100e-6, 3.1e-3], [0, 1.45, 1.45, 1.75])
+    enable = np.where(node > vhigh, node, 0.0)
+    rows = np.column_stack([time, node, enable])
+    np.savetxt(directory / f"drift_{temperature}c.dat", rows, header="time v(vstore) v(en)", comments="")
+
+
+def drift_from_files(directory, levels):
+    for temperature, vhigh in levels.items():
+        write_drift_ramp(directory, temperature, vhigh)
+    figures, problem = post.run("drift", str(directory))
+    assert problem is None
+    return figures
+
+
+def test_drift_bowed_curve(tmp_path):
+    print("drift: a bowed curve whose ends are equal still drifts")
+    figures = drift_from_files(tmp_path, {0: 1.600, 27: 1.612, 70: 1.600})
+    assert figures["vhigh_0c"] == pytest.approx(1.600, abs=1e-4)
+    assert figures["vhigh_27c"] == pytest.approx(1.612, abs=1e-4)
+    assert figures["vhigh_70c"] == pytest.approx(1.600, abs=1e-4)
+    assert figures["vhigh_drift_mv"] == pytest.approx(12, abs=0.2)
+
+
+@pytest.mark.parametrize("levels", [{0: 1.600, 27: 1.610, 70: 1.625}, {0: 1.625, 27: 1.610, 70: 1.600}])
+def test_drift_either_direction(tmp_path, levels):
+    print(f"drift: Vhigh of {levels} gives 25 mV whichever end is higher")
+    assert drift_from_files(tmp_path, levels)["vhigh_drift_mv"] == pytest.approx(25, abs=0.2)
+
+
+def test_drift_missing_temperature(tmp_path):
+    print("drift: a temperature without its waveform file fails")
+    write_drift_ramp(tmp_path, 0, 1.600)
+    write_drift_ramp(tmp_path, 70, 1.610)
+    with pytest.raises(MeasureError):
+        post.run("drift", str(tmp_path))
+
+
+def test_drift_no_temperature():
+    print("drift: no temperature at all fails")
+    with pytest.raises(MeasureError):
+        post.drift_figures({})
+
+
 def test_early_edges_counts_below_limit():
     print("startup: an enable at 1.0 V is early, one at 1.6 V is not")
     time = np.linspace(0, 1e-3, 10001)

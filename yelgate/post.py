@@ -16,6 +16,7 @@ ERROR_FROM_S = 1e-6
 FINAL_BEFORE_FALL_S = 50e-9
 EARLY_NODE_V = 1.45
 BEFORE_ENABLE_S = 100e-9
+DRIFT_TEMPERATURES_C = (0, 27, 70)
 
 
 def _split(edges):
@@ -91,6 +92,15 @@ def cycle_figures(record, slow_fall):
     return figures, None
 
 
+def drift_figures(levels):
+    """Vhigh at each temperature and the spread of them all, from {temperature: Vhigh}."""
+    if not levels:
+        raise MeasureError("no temperature to compare")
+    figures = {f"vhigh_{temperature}c": vhigh for temperature, vhigh in levels.items()}
+    figures["vhigh_drift_mv"] = 1e3 * (max(levels.values()) - min(levels.values()))
+    return figures
+
+
 def early_edges(record, limit=EARLY_NODE_V):
     """Rising EN edges while the node is under limit."""
     time, node = record["scale"], record["vstore"]
@@ -124,9 +134,9 @@ def run(bench, directory):
         vhigh, vlow = threshold_levels(_load(directory, "ramp.dat", ["vstore", "en"]))
         return {"vhigh": vhigh, "vlow": vlow, "hysteresis": vhigh - vlow}, None
     if bench == "drift":
-        cold = rising_level(_load(directory, "cold.dat", ["vstore", "en"]))
-        hot = rising_level(_load(directory, "hot.dat", ["vstore", "en"]))
-        return {"vhigh_cold": cold, "vhigh_hot": hot, "vhigh_drift_mv": 1e3 * abs(hot - cold)}, None
+        levels = {temperature: rising_level(_load(directory, f"drift_{temperature}c.dat", ["vstore", "en"]))
+                  for temperature in DRIFT_TEMPERATURES_C}
+        return drift_figures(levels), None
     if bench == "recharge":
         return second_burst(_load(directory, "recharge.dat", ["vstore", "en", "vout"])), None
     if bench == "startup":
