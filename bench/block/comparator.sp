@@ -17,8 +17,7 @@
 
 * one comparator, run through every test in turn
 * The tests share one instance, so that the sleep and burst offsets of a sample belong
-* to the same comparator, and the extracted pair is solved once a step rather than
-* once for each test.
+* to the same comparator, and every step solves one extracted pair instead of five.
 Vs vs 0 {supply}
 Vm vs vc 0
 Xd pb pb vs vs sg13_hv_pmos w=1u l=5u
@@ -58,20 +57,20 @@ meas dc inp_static when v(out)=v(half) rise=1
 meas dc inn_static find v(inn) at=inp_static
 let static_offset_mv = (inp_static - inn_static) * 1000
 echo "static_offset_mv = $&static_offset_mv"
-let window_start = inp_static - 3m
-let window_end = inp_static + 3m
+let window_start = inp_static - 2m
+let window_end = inp_static + 2.5m
 alterparam inp_start = $&window_start
 alterparam inp_end = $&window_end
 destroy all
 
 * ramp INP up at 25 uV/us in sleep through that point
-* The ramp starts 3 mV under the static point from a settled operating point with
-* OUT low, so the ramp lag has built up before the trip.
+* The ramp starts 2 mV under the static point from a settled operating point with
+* OUT low, so the ramp lag (about 0.7 mV) has built up before the trip.
 echo "comparator: sleep ramp at 25 uV/us"
 alterparam ramp_from = 10u
-alterparam ramp_time = 240u
+alterparam ramp_time = 180u
 reset
-tran 5n 250u 0 200n
+tran 5n 190u 0 200n
 meas tran ttrip when v(out)=v(half) rise=1 from=10u
 meas tran inp_trip find v(inp) at=ttrip
 meas tran inn_trip find v(inn) at=ttrip
