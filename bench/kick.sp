@@ -36,6 +36,8 @@ Xw_vout vout 0 cparasitic c=20f
 .save v(vref) v(vref2) v(en)
 
 .control
+* fall back to a transient operating point, which the extracted core needs
+optran 1 1 1 100n 300u 20u
 tran 5n 140u 0 20n
 
 * shifts from the value just before each edge

@@ -19,10 +19,11 @@ XRc RS VSS VSS rhigh w=0.5u l=1700u ; 5 MOhm, about 11 nA a branch at tt
 * When the node falls in a burst, PG must fall with it, and its ground-side capacitance
 * (the XN2 drains and the gate overlaps, about 50 fF) takes that current from the diode XP2,
 * so every leg lost current: VREF sagged 26 mV on a 35 mV/us fall. XCs pulls the same
-* charge out of RS, so XN2 sinks it from PG instead. Sized by simulation on a falling node:
-* 51 fF let VREF2 climb 19 mV through the long 20 uA burst at ss_cold, and less costs VREF
-* sag at 200 uA.
-XCs VSTORE RS cap_cmim w=5.5u l=5.5u ; 45 fF
+* charge out of RS, so XN2 sinks it from PG instead. The drawn core adds wiring from PG
+* and PBIAS to NG (about 17 fF), which pulls NG down on the same fall, so XCs is sized on
+* the extracted layout. Sized by the cycle at tt: 70 fF left VREF 22 mV low through the
+* 20 uA burst, and 122 fF over-compensated it and stretched the settling to 5.6 us.
+XCs VSTORE RS cap_cmim w=8u l=8u ; 96 fF
 
 * VBE leg
 XPq1 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit each

@@ -422,3 +422,66 @@ Attempts:
 The previous buffer gave 0.880, 0.902 and 0.842 V at 200 uA. Meeting the row needs
 a stronger pull-up of the pass gate at the disable, inside the LDO. vout_peak
 stands in signoff/pending.
+
+Comparator samples outside the testbench's input range
+------------------------------------------------------
+
+In a two-sample fixed-seed run of block_comparator at tt (reference, divider and
+input pair extracted), the sleep instance of sample 1 never tripped (``ttrip`` out
+of interval). The operating point of both samples went to source stepping after
+dynamic and true gmin stepping failed, and the two samples took 28 minutes.
+
+Cause: the sleep ramp covered only 5 mV either side of VREF (0.395 to 0.405 V) and
+the burst ramp 10 mV. In sample 1 the sleep instance had OUT at 1.599 V in its
+operating point with INP 5 mV under INN, so its trip point lay under the ramp. The
+comparator itself works. The run time comes from the extracted input pair while OUT
+is low in sleep, where the transient needs 33 to 47 Newton iterations per accepted
+point, against about 5 with the schematic pair.
+
+Attempts, each on a copy of the deck at tt, seed 1 unless stated:
+
+1. ``.option rshunt=1e12``: the operating point converged by gmin stepping, but the
+   transient took as many iterations, and the sleep current read 0.21 nA high from
+   the shunts themselves. Removing the pair's substrate resistors, its dummies or its
+   wiring capacitors, raising itl4 to 50, or giving every finger the same drain and
+   source orientation left the iteration count as it was.
+2. One comparator run through every test in turn (alterparam and reset), with a
+   0.5 mV/us ramp over 30 mV either side of VREF to find the trip point and then a
+   25 uV/us ramp from 8 mV under it. Both samples gave every figure, but they took
+   18.5 minutes, and the fast ramp tripped 5.4 and 5.7 mV late, which left too
+   little of the slow window under the trip.
+3. The fast ramp replaced by a DC sweep from 0.37 to 0.43 V in 0.1 mV steps, then
+   the 25 uV/us ramp from 3 mV under to 3 mV over the static trip point. The slow
+   ramp still took 268 s of the 291 s of a sample.
+4. The slow window cut to 2 mV under and 2.5 mV over the static point. The ramp
+   offset moved by -0.07 and -0.13 mV (seeds 1 and 2) against the 3 mV start.
+
+Fix: attempt 4 is the testbench. ``signoff sim signoff/yelgate.toml
+block_comparator --corner tt --samples 30`` completes all 30 samples in 50 minutes
+on two cores. The sleep offset at 25 uV/us has a mean of -0.53 mV and a sigma of
+3.26 mV (static 3.25 mV), and the burst offset -1.33 and 2.92 mV. Measured from each
+sample's own trip level, the delay at 60 mV/us is 32.3 ns with a 0.77 ns sigma (from
+the printed figures, about 17 ns a millivolt of offset). Every sample's offsets now
+come from one comparator, where the earlier deck used five separate instances.
+
+Drift bench compared the ends of its range only
+-----------------------------------------------
+
+The drift bench ran the slow rise at 0 and 70 C and reported the difference of the
+two Vhigh levels, so a curve that bows between the ends could show no drift.
+
+Fix: the bench runs the rise at 0, 27 and 70 C, setting each temperature after
+``reset``, and ``vhigh_drift_mv`` is the highest Vhigh minus the lowest. Vhigh is
+highest at 27 C at every corner: 0.677 mV at tt (1.60346, 1.60414 and 1.60372 V),
+0.827 mV at ss_cold and 1.076 mV at ff_hot (``signoff sim signoff/yelgate.toml
+drift``, reference, divider and input pair extracted, before the EN buffer rework).
+The end difference alone would have given 0.26, 0.22 and 0.83 mV.
+
+RDY crowbar at power-up
+-----------------------
+
+The powerup bench gave 1.533 uA at ff_hot against its 1 uA limit, at a 1.205 V node.
+The peak sat on the RDY edge: RDYB crosses mid-rail slowly on the timer ramp, and the
+1/0.4 um pull-up of the RDY inverter conducted against its pull-down for about
+0.8 us. Fix: the pull-up XPi2 is 0.5/10 um, which bounds the stage current near
+0.28 uA at ff_hot, while the pull-down stays short to hold RDY low on a fast ramp.
