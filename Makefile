@@ -40,8 +40,8 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # extracted reference with the npn13G2 simulated as in the schematic
-# Magic writes the npn13G2 without selft=0, and the kit's default self-heating node
-# stalled Newton at the disable edge of the slow ramp. A few nanowatts cannot heat it.
+# Magic writes the npn13G2 without selft=0. With the kit's self-heating node, 1 or 2 of
+# the 30 slow-ramp samples stopped at the disable edge, and a few nanowatts cannot heat it.
 build/extracted/reference_selft0.spice: build/gds/reference.gds circuit/reference.sp
 	signoff extract signoff/reference.toml reference
 	sed 's/^\(X[^ ]* .* npn13g2 .*\)$$/\1 selft=0/' build/extracted/reference.spice > $@

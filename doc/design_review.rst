@@ -97,7 +97,8 @@ Plan review
      - thresholds, 30 fixed-seed samples at tt: over the 20 mV limit and the
        14.5 mV budget (pending, README gives the figure). block_reference with
        30 samples: VREF sigma 6.07 mV, 24 mV at the node, against a 3 mV
-       budget; block_comparator: offset sigma about 3 mV against 2 mV
+       budget; block_comparator, 30 samples at tt with the input pair extracted:
+       sleep offset sigma 3.26 mV (3.25 mV static), burst 2.92 mV, against 2 mV
    * - R12
      - Headroom at 1.13 V, ss_cold
      - Risk to check
@@ -215,6 +216,77 @@ block as schematic, unless the schematic is named.
    * - Total rhigh of the reference and its sleep share
      - Stated below
      - block_reference: 85 MOhm of rhigh and 104 nA at tt, 1.4 V
+
+Repairs of the drawn core
+-------------------------
+
+A review of the netlists, benches and sign-off log after the threshold core was drawn
+asked for nine repairs. Figures are from ``signoff sim signoff/yelgate.toml BENCH
+--corner CORNER`` on the extracted reference, divider and input pair with the other
+blocks as schematic, unless the schematic is named, and the whole-circuit rows from
+the sign-off run that the README gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repair
+     - What was done
+     - Run, and what it showed
+   * - The extracted reference ran a hundred times slower than its schematic, and
+       the whole-circuit benches kept it as schematic
+     - KLU in signoff/yelgate.toml, pivtol 1e-17 in the block configurations, and
+       the reference's layout key in signoff/yelgate.toml, so every whole-circuit
+       row runs on the extracted core. The extraction carries the schematic's
+       ``selft=0`` on the npn13G2
+     - thresholds at tt: about 4 minutes a sample. The startup bench starts from its
+       initial conditions, because no operating point converges on the extracted
+       core: 1.00498 (1 us ramp) and 1.00004 (1 ms ramp) at tt. The cycle on the
+       extracted core showed a VREF sag from wiring to NG, mended by the track order
+       and a 96 fF XCs (doc/failures.rst)
+   * - 3 of 30 mismatch samples stopped at the disable edge, and vhigh_sigma had no
+       figure
+     - Each solver setting judged on the whole set. With the npn13G2's ``selft=0``
+       in the extraction, KLU and abstol 1e-14, every sample completed
+     - thresholds, 30 samples at tt: 30 of 30, Vhigh sigma 35.3 mV (pending)
+   * - Comparator bench samples outside its input range
+     - block_comparator runs every test on one comparator from a settled operating
+       point, and finds the sleep trip point with a DC sweep before its slow ramp
+     - block_comparator, 30 samples at tt: 30 of 30. Sleep offset sigma 3.26 mV
+       (3.25 mV static), burst 2.92 mV, delay 32.3 ns from each sample's own trip
+       level
+   * - No bench loaded EN, and ENB cut the LDO a stage before EN released the load
+     - EN rated for 5 pF, with its own 24/24 um output stage, ENB a NOR of the early
+       enable and the EN pin, 5 pF on EN in every whole-circuit bench, and the row
+       vout_peak (at most 0.84 V from the enable to 1 us after the disable)
+     - block_buffer with 5 pF: ENB 5.5 ns ahead of EN at the rise and 1.5 ns after
+       it at the fall at tt (15.8 and 5.2 ns at ss_cold). vout_peak misses at
+       200 uA at tt and ss_cold (pending)
+   * - The LDO drew up to 11.7 uA at power-up with EN low
+     - XPU holds the pass gate at the node until RDY rises, the RDY pull-up is
+       0.5/10 um against its crowbar current, and the row powerup_current (at most
+       1 uA while the node rises through 1.45 V)
+     - powerup: 0.613 uA (tt) and 0.666 uA (ss_cold) with XPU. At ff_hot the RDY
+       inverter drew 1.53 uA before its pull-up was lengthened (sign-off run)
+   * - The LDO's internal nodes had no wire loads, with 45.7 degrees left at ff_hot
+     - Wire loads on every internal node, pass device, replica and mirror at
+       0.4 um, a quarter-size slew-assist copy, XRZ 31 um, and the row
+       ldo_gain_margin (at least 10 dB)
+     - ldo: 64.97 to 115.54 degrees and 14.38 to 27.58 dB at tt and ss_cold.
+       A stand-in deck at ff_hot gave 54.30 to 57.50 degrees, short of the
+       55 degree aim at 200 uA and 1.8 V
+   * - The node charges at 2 to 4 mV/us at Vhigh, not at the slow ramp's
+       0.1 mV/us
+     - The row enable_level (1.50 to 1.70 V at the rising EN edge of the cycle)
+     - Copies of the cycle deck (schematic): 28.9, 38.9 and 17.7 mV over the
+       static Vhigh at tt, ss_cold and ff_hot, nearly all of it the comparator's
+       sleep bias. A 40 nA sleep tail cut 16 mV at ss_cold for 20 nA of sleep
+       current, which is not yet taken
+   * - Drift compared the ends of its range only
+     - drift runs 0, 27 and 70 C and reports the greatest minus the least Vhigh
+     - drift: 0.677, 0.827 and 1.076 mV (tt, ss_cold, ff_hot), highest at 27 C
+   * - ``make sim`` stopped on a fresh clone, because nothing had drawn the core
+     - ``sim`` depends on ``layout``
+     - ``make sim`` on a fresh clone draws the core and runs the cycle
 
 Resistors of the reference
 --------------------------

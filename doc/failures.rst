@@ -308,14 +308,16 @@ iteration instead of 0.2 ms. The layout is not at fault, because the poly runs
 continuously from head to head. This was first taken for a limit of the tool and
 listed as a tool item, which was wrong.
 
-Fix: ``pivtol=1e-17`` in the [spice] options of every configuration that simulates
-the extracted reference, which accepts those pivots. On the 150 us block_reference
-bench at tt it ran in 15 s instead of 366 s, with the same figures to five digits
-(VREF 0.39973 V at 149.9 us), and ``klu`` did the same. ``rshunt`` was fast but bent
-the figures (1e11 Ohm lowered VREF by 2.2 mV), and gmin did not help. KLU was tried
-first on the whole circuit and stopped 2 of the 30 thresholds samples (next entry),
-and it breaks .noise, so the default solver stays. Every whole-circuit bench in
-signoff/yelgate.toml now runs on the extracted reference.
+Fix: on the 150 us block_reference bench at tt, ``klu`` ran the extracted reference
+in 15 s instead of 366 s, with the same figures to five digits (VREF 0.39973 V at
+149.9 us), and ``pivtol=1e-17`` with the default solver did the same. ``rshunt`` was
+fast but bent the figures (1e11 Ohm lowered VREF by 2.2 mV), and gmin did not help.
+signoff/yelgate.toml uses KLU, because on the whole circuit a thresholds sample took
+about 4 minutes with it and about 9 with the default solver. The block configurations
+of the reference and the divider keep the default solver with ``pivtol=1e-17``. KLU
+breaks .noise, so a deck that runs .noise must select the default solver itself with
+``.option sparse``. Every whole-circuit bench in signoff/yelgate.toml now runs on the
+extracted reference.
 
 Reference layout: core pair finger width and bus order
 ------------------------------------------------------
@@ -485,3 +487,78 @@ The peak sat on the RDY edge: RDYB crosses mid-rail slowly on the timer ramp, an
 1/0.4 um pull-up of the RDY inverter conducted against its pull-down for about
 0.8 us. Fix: the pull-up XPi2 is 0.5/10 um, which bounds the stage current near
 0.28 uA at ff_hot, while the pull-down stays short to hold RDY low on a fast ramp.
+
+Mismatch samples stopped at the disable edge of the slow ramp
+-------------------------------------------------------------
+
+In the clean-clone CI run before the reference was extracted, samples 2, 9 and 22 of
+the 30-sample thresholds run stopped with "Timestep too small" at the falling edge of
+the slow ramp, so vhigh_sigma had no figure. The failure sits where the comparator
+output crosses the threshold of the enable NAND and ENB starts to rise. ngspice names
+the npn13G2 because it is the only device here with a current convergence test, and
+the step then shrinks to 4.4e-19 s, under the resolution of the time itself at 4 ms,
+so no step size recovers the point. More Newton iterations (itl4 100) failed at the
+same instant.
+
+Runs of the whole 30-sample set at tt (``signoff sim signoff/yelgate.toml thresholds
+--corner tt``), each on the extracted reference, divider and input pair:
+
+============================================  =====================================
+Setting                                       Samples that stopped
+============================================  =====================================
+KLU                                           4 and 15 (the 28 others: 35.4 mV)
+default solver, pivtol 1e-17                  1, in the first 5 (run stopped)
+KLU, abstol 1e-14                             11, in the first 26 (run stopped)
+KLU, abstol 1e-14, npn13G2 with selft=0       none
+============================================  =====================================
+
+Single failing samples also completed with gmin 1e-15, trtol 0.5 or rshunt 1e15, so a
+single sample proves nothing, and each setting was judged on the whole set. maxord 2
+failed earlier, at a rising edge.
+
+Fix: Magic writes the npn13G2 without the ``selft=0`` of the schematic, so the
+extracted core simulated the kit's self-heating network, whose thermal node carries a
+few nanowatts and which the kit's notes name as a cause of stalled steps. With the
+extracted netlist given the schematic's ``selft=0`` (build/extracted/reference_selft0.spice,
+made by ``make layout`` from Magic's netlist and named in signoff/yelgate.toml), every
+sample completed, with a Vhigh sigma of 35.3 mV (Vlow 24.6 mV). That run started
+before the reference's track order and slew capacitor changed (next entry), so its
+later samples ran on the newer layout. Note that the runs on the schematic reference,
+which had ``selft=0``, also stopped in 3 of 30 samples, so the thermal node is not
+shown to be the whole cause, only the change that made this set complete. abstol
+1e-14 stays, because it only tightens the current tolerance.
+
+VREF sag through the burst on the extracted reference
+-----------------------------------------------------
+
+With the reference simulated as extracted, VREF fell from 0.406 to 0.358 V through
+the 20 uA burst at tt, against about 2 mV on the schematic. EN then fell at a 1.069 V
+node, and burst, ldo_settling and disable_lag missed at every corner (cycle bench).
+
+Cause: the extraction adds about 40 fF of wiring from nets that follow the node (PG
+27.5 fF, PBIAS 12.5 fF) to NG, the gate of the NMOS core, which is held to ground.
+When the node falls, that charge is pulled out of NG and every leg loses current.
+With those three coupling capacitors taken out of a copy of the extracted netlist,
+the sag fell to 5.7 mV (cycle at tt, 20 uA, 70 fF XCs). The bus ran VSTORE, PG and NG
+side by side across the whole block.
+
+Fix: the bus and the channel tracks are ordered so that NG, RS, VBE, VREF and VREF2
+are separated from the nets that follow the node by VSS or static nets, which brings
+the NG coupling to about 17 fF (PG 8.7 fF, PBIAS 8.2 fF, mostly inside the device
+rows). XCs was resized on the extracted layout, by the cycle at tt:
+
+=========  ==================================  ==================================
+XCs        20 uA: VREF sag, VOUT error, settle  200 uA: VREF sag, VOUT error
+=========  ==================================  ==================================
+45 fF      35.0 mV, 46.2 mV                     46.1 mV, 58.5 mV
+70 fF      21.9 mV, 24.2 mV                     36.7 mV, 44.8 mV
+96 fF      8.3 mV, 11.0 mV, 414 ns              26.5 mV, 31.1 mV, 472 ns
+122 fF     -2.8 mV, 15.1 mV, 5646 ns            18.3 mV, 27.1 mV, 489 ns
+=========  ==================================  ==================================
+
+With 96 fF the burst error is 30.8 and 34.1 mV at 200 uA at ss_cold and ff_hot. Two
+rows still miss on the extracted core (signoff/pending): the disable lag, because
+VREF still sags 26 to 32 mV at 180 mV/us, and the settling at ss_cold and 20 uA
+(2641 ns), where VREF dips 6.6 mV in the first 3 us of the burst and recovers over
+15 us, and VOUT drifts with it. The rest of the NG coupling sits in the device rows,
+and a layout that shields NG there is the next step.

@@ -113,28 +113,25 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def worst_deviation(time, values, start, stop, target):
-    """Largest distance of values from target between start and stop."""
+def _window(time, values, start, stop):
+    """Values between start and stop, with both ends interpolated."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if stop <= start:
         raise MeasureError(f"empty window {start:g} to {stop:g} s")
     inside = (time >= start) & (time <= stop)
-    window = np.concatenate(([value_at(time, values, start)], values[inside],
-                             [value_at(time, values, stop)]))
-    return float(np.max(np.abs(window - target)))
+    return np.concatenate(([value_at(time, values, start)], values[inside],
+                           [value_at(time, values, stop)]))
+
+
+def worst_deviation(time, values, start, stop, target):
+    """Largest distance of values from target between start and stop."""
+    return float(np.max(np.abs(_window(time, values, start, stop) - target)))
 
 
 def peak_value(time, values, start, stop):
     """Highest value between start and stop, with both ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if stop <= start:
-        raise MeasureError(f"empty window {start:g} to {stop:g} s")
-    inside = (time >= start) & (time <= stop)
-    window = np.concatenate(([value_at(time, values, start)], values[inside],
-                             [value_at(time, values, stop)]))
-    return float(window.max())
+    return float(_window(time, values, start, stop).max())
 
 
 def settling_time(time, values, start, stop, final, tolerance):

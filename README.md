@@ -10,13 +10,24 @@ Yelgate is a storage-capacitor supervisor with a gated 0.8 V LDO for battery-les
 │ VREF  ────┼─┼────────────┼►│ INN        │ │ NAND(OUT,   │ │          │
 │ VREF2 ────┼─┼────────────┼─┼────────────┼─┼─────────────┼►│ 5T amp + ├──► VOUT
 │ PBIAS ────┼─┼────────────┼►│ bias       │ │   RDY)      │ │ hv PMOS  │
-│ RDY   ────┼─┼────────────┼─┼────────────┼►│ inverters   │ │ pass     │
-└───────────┘ │ SENSE ─────┼►│ INP   OUT ─┼►│ EN, ENB ────┼►│ enable   ├──► EN (load)
+│ RDY   ────┼─┼────────────┼─┼────────────┼►│ EN stage,   │ │ pass     │
+└───────────┘ │ SENSE ─────┼►│ INP   OUT ─┼►│ ENB NOR ────┼►│ enable   ├──► EN (load)
               └─────▲──────┘ └─────▲──────┘ └──────┬──────┘ └──────────┘
                     └── EN ────────┴───────────────┘
 ```
 
 The reference is a subthreshold beta multiplier whose PTAT current is summed in rhigh legs with a divided VBE of a diode-connected npn13G2, giving VREF (0.40 V) for the comparator and VREF2 (0.80 V) for the LDO. Its RDY output holds EN low until the core has run for about 50 us (tt) and the comparator pair has headroom. The divider taps a 20 MOhm sleep string at 1/4 (Vhigh = 4 VREF) and an EN-switched 1.2 MOhm burst string at 1/3 (Vlow = 3 VREF). Every block is a hand-written SPICE subcircuit in circuit/, with a testbench in bench/block/.
+
+The LDO is enabled one stage ahead of the EN pin, and at the falling edge its disable (ENB) waits for the EN pin itself to fall, so the LDO regulates before the load turns on and stays on until the load is off. Until RDY rises, the LDO's pass gate is held at the node, so the IP draws well under a microamp while the node charges from zero.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VSTORE | supply | Storage node and the only supply, 1.1 to 1.8 V in operation. The 1.1 nF storage capacitor and the harvester connect here. |
+| VOUT | output | 0.80 V for 20 to 200 uA while EN is high, pulled to ground in sleep. It carries 10 pF of on-chip output capacitance. |
+| EN | output | High, at the node level, while the load may run. Rated for 5 pF to ground (a load-switch gate), which every whole-circuit testbench puts on it. With 5 pF at ss_cold it rises in 9 ns at a 1.64 V node and falls in 7 ns at a 1.15 V node, 10 to 90% (cycle bench, schematic). |
+| VSS | ground | |
 
 ## Results
 
@@ -76,8 +87,8 @@ The project needs the `signoff` command, ngspice with the kit's OSDI models, and
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the charge-and-burst cycle at the typical corner and prints its figures |
-| `make layout` | draws the threshold core into build/gds |
+| `make sim` | draws the threshold core, then runs the charge-and-burst cycle at the typical corner on it and prints each figure with the verdict of each row (about 10 minutes). It exits non-zero while a row of the cycle misses at tt, as disable_lag and vout_peak do now (both stand in signoff/pending). |
+| `make layout` | draws the threshold core into build/gds, and writes the extracted reference with the schematic's `selft=0` on its npn13G2 (build/extracted/reference_selft0.spice) |
 | `make test` | runs what CI runs: the unit tests, the layouts, `signoff run` on signoff/input_pair.toml, signoff/divider.toml, signoff/reference.toml and signoff/yelgate.toml, and the open items |
 | `make crossings` | runs every block testbench at four corner crossings outside the sign-off corners and writes doc/crossings.rst (about 15 minutes, outside CI) |
 
