@@ -247,7 +247,8 @@ the sign-off run that the README gives.
        figure
      - Each solver setting judged on the whole set. With the npn13G2's ``selft=0``
        in the extraction, KLU and abstol 1e-14, every sample completed
-     - thresholds, 30 samples at tt: 30 of 30, Vhigh sigma 35.3 mV (pending)
+     - thresholds, 30 samples at tt (sign-off run): 30 of 30, Vhigh sigma 32.7 mV
+       (pending)
    * - Comparator bench samples outside its input range
      - block_comparator runs every test on one comparator from a settled operating
        point, and finds the sleep trip point with a DC sweep before its slow ramp
@@ -265,15 +266,14 @@ the sign-off run that the README gives.
      - XPU holds the pass gate at the node until RDY rises, the RDY pull-up is
        0.5/10 um against its crowbar current, and the row powerup_current (at most
        1 uA while the node rises through 1.45 V)
-     - powerup: 0.613 uA (tt) and 0.666 uA (ss_cold) with XPU. At ff_hot the RDY
-       inverter drew 1.53 uA before its pull-up was lengthened (sign-off run)
+     - powerup: 0.617, 0.692 and 0.516 uA at tt, ss_cold and ff_hot (sign-off run).
+       At ff_hot the RDY inverter drew 1.53 uA before its pull-up was lengthened
    * - The LDO's internal nodes had no wire loads, with 45.7 degrees left at ff_hot
      - Wire loads on every internal node, pass device, replica and mirror at
        0.4 um, a quarter-size slew-assist copy, XRZ 31 um, and the row
        ldo_gain_margin (at least 10 dB)
-     - ldo: 64.97 to 115.54 degrees and 14.38 to 27.58 dB at tt and ss_cold.
-       A stand-in deck at ff_hot gave 54.30 to 57.50 degrees, short of the
-       55 degree aim at 200 uA and 1.8 V
+     - ldo (sign-off run): 55.3 to 115.6 degrees and 14.1 to 27.6 dB over the
+       18 points, worst at ff_hot, 200 uA and 1.8 V, so the 55 degree aim holds
    * - The node charges at 2 to 4 mV/us at Vhigh, not at the slow ramp's
        0.1 mV/us
      - The row enable_level (1.50 to 1.70 V at the rising EN edge of the cycle)

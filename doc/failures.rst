@@ -562,3 +562,26 @@ VREF still sags 26 to 32 mV at 180 mV/us, and the settling at ss_cold and 20 uA
 (2641 ns), where VREF dips 6.6 mV in the first 3 us of the burst and recovers over
 15 us, and VOUT drifts with it. The rest of the NG coupling sits in the device rows,
 and a layout that shields NG there is the next step.
+
+Start-up rows on the extracted core (open)
+------------------------------------------
+
+In the clean-clone CI run of 168c884 the startup bench gave 1.0217 at ss_cold with
+the 1 us ramp, against 1.01: VREF read 0.4071 V 50 us after the ramp, over a running
+0.3985 V, so it had not come down from its start-up overshoot. The likely cause is the
+96 fF slew capacitor, which the fast ramp drives into RS; on the schematic with 45 fF
+the same figure was 1.0086. At ff_hot both runs stopped at the first step (12.5 ps)
+with "Timestep too small" at the node of the held copy, which starts at vdd from its
+initial conditions while every other node of that copy is at zero.
+
+Attempts, in copies of the ff_hot deck:
+
+1. Initial conditions also on the held copy's pass gate, pre-bias, mirror and ENB:
+   the same stop at the same step.
+2. The same and the buffer's inner nodes as well: the same stop.
+3. The held node started at zero, charging through Rhold in about 0.1 us: ff_hot
+   passed the first 5 us, but at tt and ss_cold the held copy's core then stayed dead
+   (running VREF near 1 mV), so the bench lost its reference value. Not taken.
+
+reference_startup and no_early_enable stand in signoff/pending, and so does the
+no_startup fault, which cannot be judged while its row misses without it.
