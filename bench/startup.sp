@@ -17,18 +17,19 @@ X1 vstore vout en 0 yelgate
 Cen en 0 5p
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
-* running copy, node held at vdd from the start
-* Its core starts near the running point, so it gives the running VREF however the
-* start-up circuit behaves, and it is read 250 us after the start so that its legs
-* have settled. A DC operating point does not converge on the extracted core, so the
-* transient starts from these initial conditions (uic), with every other node at zero.
-Vhold hsrc 0 {vdd}
+* running copy, node brought to vdd in 1 us whatever the ramp
+* It gives the running VREF however the start-up circuit behaves: the bench pulls its
+* core mirror gate down for 5 us (as the start-up device does), and it is read 250 us
+* after the start, once its legs have settled. Both copies start from zero (uic),
+* because a DC operating point does not converge on the extracted core and a copy
+* started at the node level with its other nodes at zero forward-biases the wells.
+Vhold hsrc 0 pwl(0 0 1u {vdd})
 Rhold hsrc vhold 100
 Xstore2 vhold 0 cap_cmim w=856.3u l=856.3u
 X2 vhold vout2 en2 0 yelgate
 Cen2 en2 0 5p
 Bload2 vout2 0 I = {iload} * 0.5 * (1 + tanh((v(en2) - 0.5 * v(vhold)) / 0.03)) * tanh(max(v(vout2), 0) / 0.05)
-.ic v(vhold)={vdd} v(x2.xref.pg)={vdd - 0.65} v(x2.xref.ng)=0.47 v(x2.xref.rs)=0.08 v(x2.xref.vbe)=0.57 v(x2.vref)=0.4 v(x2.vref2)=0.8 v(x2.pbias)={vdd - 0.65} v(x2.xref.alive)={vdd} v(x2.xref.timer)={vdd} v(x2.rdy)={vdd}
+Ikick2 x2.xref.pg 0 pwl(0 0 2u 0 2.1u 2u 7u 2u 7.1u 0)
 
 .save v(vstore) v(en) v(x1.vref) v(x2.vref)
 
