@@ -82,10 +82,10 @@ XNbw BOOST RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u ; switch, on while RDY is low
 * core is dead ALIVE stays low and START pulls the core gate down.
 XPal ALIVE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
 XNal ALIVE VSS VSS VSS sg13_hv_nmos w=0.5u l=10u ; off, leakage only
-XCal ALIVE VSS cap_cmim w=5u l=5u ; 37 fF, holds ALIVE low on a fast ramp
+XCal ALIVE VSS cap_cmim w=2u l=2u ; 7 fF beside about 13 fF of wiring, holds ALIVE low on a fast ramp
 XPiv START ALIVE VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current
-XNiv START ALIVE VSS VSS sg13_hv_nmos w=0.5u l=4u
-XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; about 2 uA kick, weak enough to limit the overshoot
+XNiv START ALIVE VSS VSS sg13_hv_nmos w=4u l=1u ; strong, so START falls at a low ALIVE
+XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; long, a kick weak enough to limit the overshoot
 
 * ready timer
 * The timer runs from the core current, so RDY comes about 50 us (tt) after the core

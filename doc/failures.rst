@@ -563,25 +563,48 @@ VREF still sags 26 to 32 mV at 180 mV/us, and the settling at ss_cold and 20 uA
 15 us, and VOUT drifts with it. The rest of the NG coupling sits in the device rows,
 and a layout that shields NG there is the next step.
 
-Start-up rows on the extracted core (open)
-------------------------------------------
+Start-up rows on the extracted core
+-----------------------------------
 
 In the clean-clone CI run of 168c884 the startup bench gave 1.0217 at ss_cold with
 the 1 us ramp, against 1.01: VREF read 0.4071 V 50 us after the ramp, over a running
-0.3985 V, so it had not come down from its start-up overshoot. The likely cause is the
-96 fF slew capacitor, which the fast ramp drives into RS; on the schematic with 45 fF
-the same figure was 1.0086. At ff_hot both runs stopped at the first step (12.5 ps)
-with "Timestep too small" at the node of the held copy, which starts at vdd from its
-initial conditions while every other node of that copy is at zero.
+0.3985 V. At ff_hot both runs stopped at the first step (12.5 ps) with "Timestep too
+small" at the node of the held copy.
 
-Attempts, in copies of the ff_hot deck:
+The held copy started at vdd from its initial conditions while every other node of
+that copy, the internal bulk nodes of its MOS models among them, was at zero, so its
+wells started forward-biased by the whole node. Initial conditions on its pass gate,
+pre-bias, mirror, ENB and buffer nodes gave the same stop, and so did ``itl4=500``,
+``gmin`` of 1e-15 and 1e-11, ``chgtol=1e-18``, ``method=trap``, the default solver and
+``pivtol=1e-17`` in place of KLU, and a 1 ns step. The ramped copy alone ran at ff_hot.
+Fix: both copies start from zero. The held copy's node rises in 1 us whatever the
+ramp, and the bench pulls its mirror gate down with 2 uA from 2 to 7 us, so that it
+starts however the start-up circuit behaves, and it is still read 250 us after the
+start. Its VREF agreed with the old held copy's to 0.01 mV at tt and ss_cold.
 
-1. Initial conditions also on the held copy's pass gate, pre-bias, mirror and ENB:
-   the same stop at the same step.
-2. The same and the buffer's inner nodes as well: the same stop.
-3. The held node started at zero, charging through Rhold in about 0.1 us: ff_hot
-   passed the first 5 us, but at tt and ss_cold the held copy's core then stayed dead
-   (running VREF near 1 mV), so the bench lost its reference value. Not taken.
+The ss_cold overshoot came from the start-up. At ss_cold the kick pulls PG down for
+several microseconds before NG, which 20 nA of mirror current charges, lets XN2
+conduct, and START fell only at 8.7 us, with PG at 0.27 V against a running 0.405 V.
+VREF2 then reached 1.06 V and VREF 0.657 V, and the rhigh legs, whose bodies hold
+about 1.5 pF on VREF2, took over 50 us to come back. Runs of the ss_cold 1 us ramp
+on copies of the extracted netlist, VREF 50 us after the ramp over its running value:
 
-reference_startup and no_early_enable stand in signoff/pending, and so does the
-no_startup fault, which cannot be judged while its row misses without it.
+=====================================================  =========  ===============
+Start-up change                                        VREF peak  Ratio at 51 us
+=====================================================  =========  ===============
+none (XNst 0.5/30, XNiv 0.5/4, XCal 37 fF)             0.657 V    1.0216
+XNst 0.5/60                                            0.503 V    1.0286
+XNst 0.5/120                                           0.421 V    1.0422
+XCal 13 fF                                             0.541 V    1.0194
+XNiv 4/1                                               0.574 V    1.0182
+XNiv 4/1 and XCal 13 fF                                0.463 V    1.0125
+XNiv 8/0.5, XPiv 0.5/10 and XCal 13 fF (start 17 us)   0.417 V    1.0121
+XNiv 4/1 and XCal 7 fF                                 0.422 V    1.0070
+=====================================================  =========  ===============
+
+A weaker kick lowers the peak but starts the core later, which leaves less of the
+50 us for the slow legs. A START inverter that switches at a lower ALIVE, with less
+capacitance on ALIVE, ends the kick earlier. Fix: XNiv 4/1 um and XCal 2 x 2 um.
+The drawn 2 um capacitor needed its TopMetal1 over the whole plate (TM1.a). startup
+bench, extracted reference: 1.0032 and 1.0000 at tt, 1.0086 and 0.9994 at ss_cold,
+0.9990 and 1.0000 at ff_hot, for the 1 us and 1 ms ramps, with no early enable edge.

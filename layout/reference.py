@@ -15,11 +15,11 @@ SIZES = {
     "XN2": (16, 5, 4),
     "XPb": (1, 5), "XPd1": (1, 5), "XPd2": (8, 0.45),
     "XPiv": (0.5, 4), "XPi1": (0.5, 4), "XPh1": (0.5, 4), "XPi2": (0.5, 10),
-    "XNbs": (4, 1.25), "XNbw": (1, 0.45), "XNal": (0.5, 10), "XNiv": (0.5, 4), "XNst": (0.5, 30),
+    "XNbs": (4, 1.25), "XNbw": (1, 0.45), "XNal": (0.5, 10), "XNiv": (4, 1), "XNst": (0.5, 30),
     "XNt": (0.5, 1), "XNi1": (0.5, 4), "XNh1": (0.5, 4), "XNi2": (0.5, 0.45),
     "XRa": 6721, "XRb": 4339, "XRa2": 3364, "XRb2": 12258, "XRc": 1700,
     "XCs": (8, 8), "XCbe": (10, 10), "XCr": (8, 8), "XCr2": (10, 10),
-    "XCpb": (10, 10), "XCal": (5, 5), "XCt": (20, 20),
+    "XCpb": (10, 10), "XCal": (2, 2), "XCt": (20, 20),
 }
 RHIGH_SEGMENT = 100
 CORE_COPIES = ("XNb", "XNd")
@@ -442,7 +442,9 @@ for name, (plus, minus) in CAPACITORS.items():
     cx, cy = next_x + 2.0, y0 + 1.0
     place(kit.pcell(layout, "cmim", w=f"{w}u", l=f"{l}u"), cx, cy)
     # top plate out through TopMetal1 and TopVia1
-    box("tm1", cx - 0.04, cy + l - 1.0, cx + w + 0.04, cy + l + 2.6)
+    # Cover the whole plate of a small capacitor, whose own TopMetal1 is under 1.64 um wide.
+    tm1_bottom = cy + 0.3 if l < 2.5 else cy + l - 1.0
+    box("tm1", cx - 0.04, tm1_bottom, cx + w + 0.04, cy + l + 2.6)
     tx, ty = cx + w / 2, cy + l + 1.9
     box("topvia1", tx - 0.21, ty - 0.21, tx + 0.21, ty + 0.21)
     box("m5", tx - 0.5, ty - 0.5, tx + 0.5, ty + 0.5)
