@@ -88,11 +88,12 @@ XNiv START ALIVE VSS VSS sg13_hv_nmos w=4u l=1u ; strong, so START falls at a lo
 XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; long, a kick weak enough to limit the overshoot
 
 * ready timer
-* The timer runs from the core current, so RDY comes about 50 us (tt) after the core
-* starts, once VREF has settled through its overshoot.
+* The timer runs from the core current, so RDY comes after VREF has settled from the
+* start. On a charging node its threshold rises with the node, so a longer timer
+* holds the enable above Vhigh at ss_cold.
 XPt TIMER PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
 XNt TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while the core is dead
-XCt TIMER VSS cap_cmim w=20u l=20u ; 600 fF
+XCt TIMER VSS cap_cmim w=16u l=16u ; 390 fF
 XPi1 RDYB TIMER VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current on the slow edge
 XPh1 RDYB ROOM VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; NAND with the headroom detector
 XNi1 RDYB TIMER NAND1 VSS sg13_hv_nmos w=0.5u l=4u

@@ -608,3 +608,39 @@ capacitance on ALIVE, ends the kick earlier. Fix: XNiv 4/1 um and XCal 2 x 2 um.
 The drawn 2 um capacitor needed its TopMetal1 over the whole plate (TM1.a). startup
 bench, extracted reference: 1.0032 and 1.0000 at tt, 1.0086 and 0.9994 at ss_cold,
 0.9990 and 1.0000 at ff_hot, for the 1 us and 1 ms ramps, with no early enable edge.
+
+The gentler start cost the enable level at ss_cold. The old overshoot had charged the
+ready timer quickly, and without it RDY came 15 us later on the charging node, so EN
+rose at a 1.704 V node in the 20 uA cycle (1.666 V before), over the 1.70 V limit.
+The timer threshold rises with the node, so the timer sets the enable level there.
+XCt cut from 600 to 390 fF gave 1.639 V, and 290 fF gave the same 1.639 V, where the
+comparator and not RDY decides (cycle, ss_cold, 20 uA, copies of the extracted
+netlist). Fix: XCt 16 x 16 um.
+
+
+Settling at ss_cold and 20 uA (open)
+------------------------------------
+
+With the new start-up the ss_cold 20 uA cycle settled in 1106 ns against 1000 ns (it
+was 2641 ns in the clean-clone CI run of 168c884). VOUT reached 0.787 V 1 us after the
+enable and then rose to 0.803 V at the disable, because VREF dipped 5.6 mV in the first
+5 us of the burst and XCs then over-compensated it as the node fell. Runs of the cycle
+on copies of the extracted netlist, ss_cold unless named:
+
+=========  ====================  ===================================================
+XCs        20 uA settle          other points
+=========  ====================  ===================================================
+80 fF      891 ns                tt 20 uA: VOUT error 16.8 mV; 200 uA not run
+89 fF      861 ns                200 uA: burst 40.6 mV, settle 1337 ns (tt 1110 ns)
+96 fF      1106 ns               200 uA: burst 30.8 mV (CI of 168c884)
+104 fF     6294 ns
+110 fF     8357 ns
+=========  ====================  ===================================================
+
+The 89 fF run was on the redrawn layout with the schematic change, the rest on edited
+extracted netlists. A smaller XCs meets the 20 uA settling and breaks the 200 uA burst
+and settling rows, because the compensation scales with the fall rate while the dip it
+cancels does not. XCs stays at 96 fF, and ldo_settling stands in signoff/pending. A
+reference that holds VREF2 through the burst without XCs is the fix, and it is the
+same change that the disable lag needs.
+
