@@ -53,6 +53,17 @@ XSN GATE ENB PRE VSS sg13_hv_nmos w=2u l=0.5u ; switch, pulls a low gate up afte
 * lags a charging node by over 0.5 V, so the pass device drew several uA into the pull-down.
 XPU GATE RDY VSTORE VSTORE sg13_hv_pmos w=4u l=0.5u ; charges the gate and Miller load at 18 mV/us within 0.2 V of a 0.6 V node, ss_cold
 
+* disable kick
+* XPK rests just under its threshold as a quarter copy of XDK, so the first few hundred
+* millivolts of the falling EN edge, coupled through XCK, turn it on hard. A pull-up resting
+* at the node waits for EN to fall by a PMOS threshold, which at a 1.1 V node comes after
+* the load is off.
+XNK REST NBIAS VSS VSS sg13_hv_nmos w=2u l=1u ; copy of XN1, 320 nA while enabled, KICK back at rest within 1 us of the rising edge
+XDK REST REST VSTORE VSTORE sg13_hv_pmos w=160u l=0.4u ng=16 ; four times XPK at the same length and finger width, XPK rests near 80 nA
+XRK REST KICK VSS rhigh w=0.5u l=40u ; about 120 kOhm, kick of some tens of ns
+XCK KICK EN cap_cmim w=5u l=5u ; 37 fF, larger values pull the gate up before the load is off at ss_cold
+XPK GATE KICK VSTORE VSTORE sg13_hv_pmos w=40u l=0.4u ng=4 ; lifts the pass gate 0.4 V in 6 ns at ss_cold
+
 * slew assist
 * XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than
 * about 50 mV below VREF2, and the gate is then pulled down through XNL.
@@ -81,5 +92,7 @@ Xw_detect DETECT VSS cparasitic c=5f
 Xw_assist ASSIST VSS cparasitic c=5f
 Xw_assist_d ASSIST_D VSS cparasitic c=5f
 Xw_assist_s ASSIST_S VSS cparasitic c=5f
+Xw_kick KICK VSS cparasitic c=5f
+Xw_rest REST VSS cparasitic c=5f
 
 .ends ldo
