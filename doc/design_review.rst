@@ -260,8 +260,10 @@ the sign-off run that the README gives.
        enable and the EN pin, 5 pF on EN in every whole-circuit bench, and the row
        vout_peak (at most 0.84 V from the enable to 1 us after the disable)
      - block_buffer with 5 pF: ENB 5.5 ns ahead of EN at the rise and 1.5 ns after
-       it at the fall at tt (15.8 and 5.2 ns at ss_cold). vout_peak misses at
-       200 uA at tt and ss_cold (pending)
+       it at the fall at tt (15.8 and 5.2 ns at ss_cold). The disable kick of the
+       LDO (XPK, resting just under its threshold and kicked from EN through 37 fF)
+       brings vout_peak at 200 uA to 0.804, 0.797 and 0.805 V at tt, ss_cold and
+       ff_hot (copies of the cycle deck), from 0.854 and 0.851 V
    * - The LDO drew up to 11.7 uA at power-up with EN low
      - XPU holds the pass gate at the node until RDY rises, the RDY pull-up is
        0.5/10 um against its crowbar current, and the row powerup_current (at most
@@ -284,6 +286,15 @@ the sign-off run that the README gives.
    * - Drift compared the ends of its range only
      - drift runs 0, 27 and 70 C and reports the greatest minus the least Vhigh
      - drift: 0.677, 0.827 and 1.076 mV (tt, ss_cold, ff_hot), highest at 27 C
+   * - The startup bench stopped at its first step at ff_hot, and the 1 us ramp
+       left VREF 2.2% high 50 us later at ss_cold
+     - Both copies of the startup bench start from zero, the running copy with a
+       bench pull on its mirror gate. The start-up kick ends at a lower ALIVE
+       (XNiv 4/1 um, XCal 2 x 2 um), and XCt is cut to 390 fF to keep the enable
+       level at ss_cold
+     - startup: 1.0026 and 1.0000 at tt, 1.0085 and 0.9997 at ss_cold, 0.9990 and
+       1.0000 at ff_hot (1 us and 1 ms ramps). The no_startup fault drops the 1 us
+       ratio to 0.0084 at tt
    * - ``make sim`` stopped on a fresh clone, because nothing had drawn the core
      - ``sim`` depends on ``layout``
      - ``make sim`` on a fresh clone draws the core and runs the cycle

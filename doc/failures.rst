@@ -402,15 +402,14 @@ leakage defined it. In the ldo bench gmin and source stepping failed, and the
 transient operating point left VREF2 at 1.09 V. Fix: a 0.5/10 um PMOS ties that node
 to the supply. It carries current only in the few nanoseconds after the rising edge.
 
-VOUT peak after the disable edge (open)
----------------------------------------
+VOUT peak after the disable edge
+--------------------------------
 
-The row vout_peak missed at 200 uA with 0.886, 0.909 and 0.856 V at tt, ss_cold and
-ff_hot, and at 20 uA at ff_hot with 0.846 V, 194 ns after the rising edge, in the LDO
-start (cycle, ``--schematic``). After ENB rises, XSN lifts the pass gate only to ENB
-minus an NMOS threshold, and XSP does not conduct at a low node. At ss_cold the gate
-stays near 0.45 V and the pass device sources into the unloaded output, which only
-XPD sinks. VOUT peaks about 20 ns after the fall and takes about 1 us to come back.
+The row vout_peak missed at 200 uA with 0.854 V at tt and 0.851 V at ss_cold
+(cycle, clean-clone CI run of 168c884, reference, divider and input pair extracted).
+After ENB rises, XSN lifts the pass gate only to ENB minus an NMOS threshold, and XSP
+hardly conducts at a low node, so the 280 um pass device kept sourcing into the
+unloaded 10 pF output. VOUT peaked about 20 ns after the falling edge.
 
 Attempts:
 
@@ -420,10 +419,29 @@ Attempts:
    0.773 V before the load was off.
 2. The NOR series PMOS widened from 4 to 8 um. The ss_cold 200 uA peak went from
    0.9125 to 0.9090 V.
+3. A pull-up PMOS from the node to the pass gate whose gate rested at the node through
+   rhigh and was pulled down from EN by cap_cmim. On block_ldo_stop (node at 1.15 V,
+   200 uA) the rise after the edge fell only from 67.2 to 43.5 mV at tt and was still
+   63.7 mV at ss_cold. Wider pull-ups and larger capacitors (up to 160 um and 2 pF)
+   gave 42.6 to 50.3 mV at tt. The pull-up turns on only when EN has fallen by a PMOS
+   threshold divided by the coupling ratio, and at a 1.1 V node that is after the EN
+   midpoint, where the load is already off.
+4. The same pull-up biased just under its threshold as a mirror of a diode (XDK) fed
+   from NBIAS, with the coupling into its gate taken through rhigh from the diode.
+   With XPK at twice the diode width, the rest current of about 1.3 uA into the gate
+   lowered VOUT by 10 mV and pulled it 20 mV down before the load was off. With the
+   diode at four times XPK and 75 fF of coupling, VOUT still dipped 20 mV at ss_cold
+   before the edge.
 
-The previous buffer gave 0.880, 0.902 and 0.842 V at 200 uA. Meeting the row needs
-a stronger pull-up of the pass gate at the disable, inside the LDO. vout_peak
-stands in signoff/pending.
+Fix: attempt 4 with XDK at four times XPK (XPK rests near 80 nA) and 37 fF in XCK.
+block_ldo_stop at 1.15 V now rises 24.3, 18.4 and 34.5 mV (tt, ss_cold, ff_hot,
+schematic) with at most 3.6 mV of dip before the edge, against 67.2, 79.2 and
+59.1 mV before. In copies of the cycle deck at 200 uA (reference, divider and input
+pair extracted), vout_peak is 0.8035, 0.7966 and 0.8049 V at tt, ss_cold and ff_hot,
+and the burst error is 32.2, 32.8 and 35.4 mV against 31.1, 30.8 and 34.1 mV before,
+from the offset of the rest current. The cycle at ff_hot and 20 uA gives 0.8388 V,
+which is the start overshoot. The ldo bench keeps a phase margin of 54.95 deg or more
+(ff_hot, 200 uA, 1.8 V node) and the sleep current at tt reads 221.7 nA.
 
 Comparator samples outside the testbench's input range
 ------------------------------------------------------
@@ -618,8 +636,8 @@ comparator and not RDY decides (cycle, ss_cold, 20 uA, copies of the extracted
 netlist). Fix: XCt 16 x 16 um.
 
 
-Settling at ss_cold and 20 uA (open)
-------------------------------------
+Settling at ss_cold and 20 uA
+-----------------------------
 
 With the new start-up the ss_cold 20 uA cycle settled in 1106 ns against 1000 ns (it
 was 2641 ns in the clean-clone CI run of 168c884). VOUT reached 0.787 V 1 us after the
@@ -640,7 +658,11 @@ XCs        20 uA settle          other points
 The 89 fF run was on the redrawn layout with the schematic change, the rest on edited
 extracted netlists. A smaller XCs meets the 20 uA settling and breaks the 200 uA burst
 and settling rows, because the compensation scales with the fall rate while the dip it
-cancels does not. XCs stays at 96 fF, and ldo_settling stands in signoff/pending. A
-reference that holds VREF2 through the burst without XCs is the fix, and it is the
-same change that the disable lag needs.
+cancels does not. XCs stays at 96 fF. A reference that holds VREF2 through the burst
+without XCs is the real fix, and it is the same change that the disable lag needs.
+
+With the disable kick of the LDO (next entry), whose rest current lowers the
+regulated VOUT by about 1.3 mV, the same cycle settles in 882 ns at ss_cold and 20 uA
+and 451 ns at tt (cycle bench, extracted reference). The row is met, with 12% margin
+at ss_cold, and the drift that nearly fills the 2% band is still there.
 
