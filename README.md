@@ -31,39 +31,39 @@ The LDO is enabled one stage ahead of the EN pin, and at the falling edge its di
 
 ## Results
 
-The figures below are from `signoff run signoff/yelgate.toml` in the clean-clone CI run (`bash .ci/run`, 45.6 minutes on 8 cores) of commit 168c884, on the netlists in circuit/ as committed. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. Corners: tt is tt MOS at 27 C; ss_cold is ss MOS with wcs passives and HBT at 0 C; ff_hot is ff MOS with bcs passives and HBT at 70 C. Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
+The figures below are from `signoff run signoff/yelgate.toml` in the clean-clone CI run (`bash .ci/run`, 57 minutes on 8 cores) of commit e74f51d, on the netlists in circuit/ as committed. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. Corners: tt is tt MOS at 27 C; ss_cold is ss MOS with wcs passives and HBT at 0 C; ff_hot is ff MOS with bcs passives and HBT at 70 C. Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Sleep current, node at 1.4 V | at most 400 nA | 221.6 nA | | | sleep |
 | Sleep current, node at 1.4 V, 70 C (stretch) | at most 300 nA | 268.0 nA | | | sleep |
 | VOUT 4 ms into sleep | at most 50 mV | 0.018 mV | 0.012 mV | 0.035 mV | sleep |
-| Highest supply current while the node charges to 1.45 V, EN low | at most 1 uA | 0.617 uA | 0.692 uA | 0.516 uA | powerup |
+| Highest supply current while the node charges to 1.45 V, EN low | at most 1 uA | 0.628 uA | 0.939 uA | 0.515 uA | powerup |
 | Vhigh, slow rise | 1.50 to 1.70 V | 1.5995 V | 1.5984 V | 1.6074 V | thresholds |
 | Vlow, slow fall | 1.13 to 1.27 V | 1.1964 V | 1.1947 V | 1.2029 V | thresholds |
 | Hysteresis | at least 0.32 V | 0.403 V | 0.404 V | 0.404 V | thresholds |
-| Vhigh sigma, 30 fixed-seed samples | at most 20 mV | **32.7 mV, missed** | | | thresholds |
-| LDO output, 20 and 200 uA, node 1.1 to 1.8 V | 0.76 to 0.84 V | 0.796 to 0.808 V over the three corners | | | ldo |
-| LDO phase margin, same points | at least 45 deg | 64.9 to 83.5 deg | 73.3 to 115.6 deg | 55.3 to 59.7 deg | ldo |
-| LDO gain margin, same points | at least 10 dB | 14.4 to 27.3 dB | 14.8 to 27.6 dB | 14.1 to 27.1 dB | ldo |
-| VOUT error in the burst, 20 / 200 uA | at most 40 mV | 11.0 / 31.1 mV | 13.1 / 30.8 mV | 8.0 / 34.1 mV | cycle |
-| Highest VOUT from enable to 1 us after disable, 20 / 200 uA | at most 0.84 V | 0.812 / **0.854 V** | 0.810 / **0.851 V** | 0.837 / 0.831 V | cycle |
-| Node at the rising EN edge on the harvester's slope | 1.50 to 1.70 V | 1.629 V | 1.666 V | 1.630 V | cycle |
-| VREF at the rising EN edge | 0.36 to 0.44 V | 0.4001 V | 0.4001 V | 0.4020 V | cycle |
+| Vhigh sigma, 30 fixed-seed samples | at most 20 mV | **24.7 mV, missed** | | | thresholds |
+| LDO output, 20 and 200 uA, node 1.1 to 1.8 V | 0.76 to 0.84 V | 0.795 to 0.806 V over the three corners | | | ldo |
+| LDO phase margin, same points | at least 45 deg | 64.5 to 82.8 deg | 72.9 to 115.3 deg | 55.0 to 59.3 deg | ldo |
+| LDO gain margin, same points | at least 10 dB | 14.4 to 27.3 dB | 14.7 to 27.5 dB | 14.1 to 27.0 dB | ldo |
+| VOUT error in the burst, 20 / 200 uA | at most 40 mV | 12.5 / 36.7 mV | 13.9 / 38.5 mV | 7.6 / 31.6 mV | cycle |
+| Highest VOUT from enable to 1 us after disable, 20 / 200 uA | at most 0.84 V | 0.812 / 0.801 V | 0.809 / 0.795 V | 0.836 / 0.807 V | cycle |
+| Node at the rising EN edge on the harvester's slope | 1.50 to 1.70 V | 1.629 V | 1.639 V | 1.632 V | cycle |
+| VREF at the rising EN edge | 0.36 to 0.44 V | 0.4001 V | 0.3992 V | 0.4023 V | cycle |
 | Rising and falling EN edges in one cycle | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | cycle |
-| LDO settling, 20 / 200 uA | at most 1000 ns | 415 / 473 ns | **2641** / 581 ns | 254 / 904 ns | cycle |
-| Disable lag under the static Vlow, 200 uA | at most 30 mV | **78.4 mV** | **77.4 mV** | **95.7 mV** | cycle |
-| Node at the falling EN edge, 20 / 200 uA | at most 1.27 V | 1.181 / 1.117 V | 1.194 / 1.116 V | 1.171 / 1.106 V | cycle |
-| VREF 50 us after a 1 us / 1 ms ramp, over its running value | 0.99 to 1.01 | 1.0049 / 1.0000 | **1.0217** / 0.9998 | **not measured** | startup |
-| EN edges below a 1.45 V node, 1 us and 1 ms ramps | 0 | 0 | 0 | **not measured** | startup |
-| VOUT before a second burst, after a 4 ms recharge | at most 50 mV | 0.016 mV | 0.011 mV | 0.029 mV | recharge |
-| Highest VOUT in that second burst | at most 0.84 V | 0.803 V | 0.802 V | 0.818 V | recharge |
-| VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.36 mV | **1.08 mV** | 0.32 mV | kick |
-| VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.23 mV** | **7.94 mV** | **2.48 mV** | kick |
-| Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.72 mV | 0.78 mV | 1.12 mV | drift |
+| LDO settling, 20 / 200 uA | at most 1000 ns | 451 / 663 ns | 882 / 984 ns | 268 / 670 ns | cycle |
+| Disable lag under the static Vlow, 200 uA | at most 30 mV | **86.3 mV** | **80.3 mV** | **88.5 mV** | cycle |
+| Node at the falling EN edge, 20 / 200 uA | at most 1.27 V | 1.177 / 1.110 V | 1.192 / 1.115 V | 1.173 / 1.113 V | cycle |
+| VREF 50 us after a 1 us / 1 ms ramp, over its running value | 0.99 to 1.01 | 1.0026 / 1.0000 | 1.0085 / 0.9997 | 0.9990 / 1.0000 | startup |
+| EN edges below a 1.45 V node, 1 us and 1 ms ramps | 0 | 0 | 0 | 0 | startup |
+| VOUT before a second burst, after a 4 ms recharge | at most 50 mV | 0.015 mV | 0.011 mV | 0.028 mV | recharge |
+| Highest VOUT in that second burst | at most 0.84 V | 0.803 V | 0.802 V | 0.819 V | recharge |
+| VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.39 mV | 0.62 mV | 0.33 mV | kick |
+| VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.21 mV** | **8.22 mV** | **2.45 mV** | kick |
+| Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.68 mV | 0.85 mV | 0.99 mV | drift |
 | Model Vhigh against the transistors | at most 10 mV | not built | | | model |
 
-All 30 thresholds samples now complete. They did so once the extracted reference took the schematic's `selft=0` on its npn13G2 (doc/failures.rst). On the extracted core two things moved against the schematic. Wiring from the nets that follow the node (PG, PBIAS) to the core gate NG makes VREF sag as the node falls, which the track order of the reference layout and a 96 fF slew capacitor only partly repair, so the disable lag is 77 to 96 mV and the ss_cold settling at 20 uA 2.6 us. The larger slew capacitor also lifts VREF 2% above its running value 50 us after a 1 us ramp at ss_cold. At ff_hot the startup runs stop at their first step, where the held copy of the IP starts from its initial conditions, so neither start-up row has a figure there. The VOUT peak comes after the disable, because the pass gate rises only to ENB minus an NMOS threshold. Each of these stands in signoff/pending with its attempts in doc/failures.rst, and the planted no_startup fault is pending until reference_startup is met.
+All 30 thresholds samples complete, and the Vhigh sigma is 24.7 mV against 20 mV. The disable lag is 80 to 89 mV, because wiring from the nets that follow the node (PG, PBIAS) to the core gate NG makes VREF sag as the node falls, which the track order of the reference layout and a 96 fF slew capacitor only partly repair. Both stand in signoff/pending with their attempts in doc/failures.rst. Three rows are met with little margin: the powerup current at ss_cold (0.939 of 1 uA, raised from 0.692 uA by the stronger START inverter of the reference's start-up), the 200 uA burst error at ss_cold (38.5 of 40 mV, which the rest current of the LDO's disable kick raised by about 2 mV) and the 200 uA settling at ss_cold (984 of 1000 ns). The planted no_startup fault is caught by reference_startup.
 
 On the harvester's own slope (2.5 to 3.1 mV/us near Vhigh) EN rises 28.9, 38.9 and 17.7 mV above the static Vhigh at tt, ss_cold and ff_hot (copies of the cycle deck, schematic core), nearly all of it the comparator's sleep bias. A 40 nA sleep tail in place of 20 nA took 16 mV off at ss_cold in a copy of the comparator, which is not built yet.
 
@@ -71,11 +71,11 @@ On the harvester's own slope (2.5 to 3.1 mV/us near Vhigh) EN rises 28.9, 38.9 a
 
 The reference, the divider and the comparator's input pair are drawn by short klayout.db scripts in layout/, which place the kit's PCells (and the kit's own npn13G2 cell) and draw every wire explicitly. `make layout` writes build/gds/CELL.gds; no GDS is committed. Each drawn block has its own configuration of kind analog, in which signoff runs the kit's DRC, matches the layout against circuit/CELL.sp in LVS, extracts its wiring capacitance and holds one row of that block alone on the extracted netlist.
 
-| Block | Matching | Area | Row on the extracted block, CI run of 168c884 |
+| Block | Matching | Area | Row on the extracted block, CI run of e74f51d |
 |---|---|---|---|
 | input_pair | common centroid, ABBA over BAAB, one dummy at each row end | 172 um2 | source-gate voltage at 0.5 uA a side at most 650 mV: 509.5 / 609.0 / 382.5 mV |
 | divider | each unit split in two mirrored halves, so the 3 and 9 units of the sleep string and the 4 and 8 of the burst string share one centroid, with dummy units at both ends | 24,780 um2 | TAPH ratio 0.2490 to 0.2510: 0.25 / 0.25 / 0.249999 |
-| reference | one interdigitated PMOS mirror array in which every leg is centred, the NMOS core pair common centroid (BBABB in two rows), the long rhigh resistors as 100 um segments side by side in one array, dummies at the array ends | 49,696 um2 | VREF 0.38 to 0.42 V: 0.39853 V (ss_cold) to 0.4034 V (ff_hot) |
+| reference | one interdigitated PMOS mirror array in which every leg is centred, the NMOS core pair common centroid (BBABB in two rows), the long rhigh resistors as 100 um segments side by side in one array, dummies at the array ends | 49,077 um2 | VREF 0.38 to 0.42 V: 0.39853 V (ss_cold) to 0.4034 V (ff_hot) |
 
 In signoff/yelgate.toml all three drawn blocks are simulated as extracted (C only), so every whole-circuit row runs on the extracted threshold core, while the comparator, the enable buffer, the LDO and the top-level wires stay schematic with estimated wire loads. The extracted rhigh bodies are nets held only by wiring capacitance, which the default solver refactored at every iteration, so the configuration runs KLU. The reference is simulated from build/extracted/reference_selft0.spice, Magic's netlist with the schematic's `selft=0` on the npn13G2, which `make layout` writes. The divider's configuration also holds the planted layout fault: the TAPH tap drawn one unit too high, which its ratio row catches (LVS finds it as well). The no_startup fault leaves the start-up device out of both the reference's schematic and its layout.
 
@@ -89,7 +89,7 @@ The project needs the `signoff` command, ngspice with the kit's OSDI models, and
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the threshold core, then runs the charge-and-burst cycle at the typical corner on it and prints each figure with the verdict of each row (about 10 minutes). It exits non-zero while a row of the cycle misses at tt, as disable_lag and vout_peak do now (both stand in signoff/pending). |
+| `make sim` | draws the threshold core, then runs the charge-and-burst cycle at the typical corner on it and prints each figure with the verdict of each row (about 10 minutes). It exits non-zero while a row of the cycle misses at tt, as disable_lag does now (it stands in signoff/pending). |
 | `make layout` | draws the threshold core into build/gds, and writes the extracted reference with the schematic's `selft=0` on its npn13G2 (build/extracted/reference_selft0.spice) |
 | `make test` | runs what CI runs: the unit tests, the layouts, `signoff run` on signoff/input_pair.toml, signoff/divider.toml, signoff/reference.toml and signoff/yelgate.toml, and the open items |
 | `make crossings` | runs every block testbench at four corner crossings outside the sign-off corners and writes doc/crossings.rst (about 15 minutes, outside CI) |
