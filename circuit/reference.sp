@@ -90,7 +90,7 @@ XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; long, a kick weak enough to li
 * ready timer
 * The timer runs from the core current, so RDY comes after VREF has settled from the
 * start. On a charging node its threshold rises with the node, so a longer timer
-* holds the enable above Vhigh at ss_cold.
+* would delay the enable to a higher node at ss_cold.
 XPt TIMER PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
 XNt TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while the core is dead
 XCt TIMER VSS cap_cmim w=16u l=16u ; 390 fF
