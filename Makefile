@@ -6,8 +6,9 @@ CONFIGS := signoff/input_pair.toml signoff/divider.toml signoff/reference.toml $
 
 LAYOUT_PYTHON ?= $(PYTHON)
 DRAWN := reference divider input_pair
+YIELD_CORES ?= 4
 
-.PHONY: sim test unit signoff pending layout layout-images crossings clean
+.PHONY: sim test unit signoff pending layout layout-images crossings yield clean
 
 # charge-and-burst cycle at the typical corner, on the drawn threshold core
 sim: layout
@@ -25,7 +26,9 @@ signoff: layout
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff: running $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+		echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
 		tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; exit 1; }; \
 	done
 
@@ -54,6 +57,10 @@ layout-images: layout
 # block testbenches at the crossings, run by hand outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# untrimmed threshold yield from the model, run by hand outside CI
+yield: layout
+	$(PYTHON) scripts/yield.py -j $(YIELD_CORES)
 
 clean:
 	rm -rf build

@@ -1,0 +1,180 @@
+"""Yelgate model testbench
+
+Run by signoff as the command of the model bench, from the project root, once for each
+corner: `python3 -m yelgate.model_bench`. It simulates the block testbenches on the
+configured netlists ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), builds the threshold model of
+that corner from their figures, simulates the whole IP on a slow ramp, and prints the
+model's Vhigh against the transistors'.
+"""
+
+import glob
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from yelgate import model
+from yelgate.measure import MeasureError, read_wrdata
+from yelgate.post import rising_level
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|no such vector", re.IGNORECASE)
+
+# testbench and the figures the model takes from it
+BLOCK_BENCHES = {
+    "reference": ("bench/block/reference_vref.sp", ["vref"]),
+    "divider": ("bench/block/divider_ratio.sp", ["taph_ratio", "tapl_ratio"]),
+    "comparator": ("bench/block/comparator.sp", ["offset_mv", "burst_offset_mv", "delay_ns"]),
+    "noise": ("bench/block/comparator_noise.sp", ["noise_uv"]),
+}
+RAMP_BENCH = "bench/model_ramp.sp"
+
+
+class BenchError(RuntimeError):
+    """A testbench failed or printed no figure that the model needs."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; run this through signoff")
+    return value
+
+
+def write_spiceinit(folder):
+    """Load the kit's compiled device models, one thread a run."""
+    osdi = sorted(glob.glob(os.path.join(environment("PDK_ROOT"), "ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi")))
+    if not osdi:
+        raise BenchError("no OSDI models under $PDK_ROOT/ihp-sg13g2")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def compose(bench, header, netlist):
+    """The testbench deck on the configured corner and netlists."""
+    text = (ROOT / bench).read_text().splitlines()
+    if not text or not text[0].startswith("*"):
+        raise BenchError(f"{bench} has no title line")
+    body = []
+    for line in text[1:]:
+        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    return "\n".join([text[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def parse_figures(text):
+    """Figures printed as 'name = number', the last one of each name."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures[match.group(1)] = value
+    return figures
+
+
+def check_log(name, text):
+    """Fail on any error that ngspice reported."""
+    for line in text.splitlines():
+        if FAILURE.search(line) and not line.lstrip().startswith("*"):
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def simulate(name, bench, folder, header, netlist):
+    """Run one deck in its own subfolder and return its log."""
+    where = folder / name
+    where.mkdir(exist_ok=True)
+    write_spiceinit(where)
+    deck = where / "run.sp"
+    deck.write_text(compose(bench, header, netlist))
+    print(f"model: simulating {bench}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (where / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{bench}: ngspice exited with {result.returncode}")
+    check_log(bench, log)
+    return where, log
+
+
+def block_figures(name, folder, header, netlist):
+    bench, wanted = BLOCK_BENCHES[name]
+    _, log = simulate(name, bench, folder, header, netlist)
+    figures = parse_figures(log)
+    missing = [figure for figure in wanted if figure not in figures]
+    if missing:
+        raise BenchError(f"{bench} printed no {', '.join(missing)}")
+    for figure in wanted:
+        if not math.isfinite(figures[figure]):
+            raise BenchError(f"{bench}: {figure} is not finite")
+    return figures
+
+
+def parameters(corner, figures):
+    """The model of one corner from its block figures."""
+    return model.Parameters(
+        corner=corner,
+        vref=figures["vref"],
+        taph=figures["taph_ratio"],
+        tapl=figures["tapl_ratio"],
+        offset_sleep_mv=figures["offset_mv"],
+        offset_burst_mv=figures["burst_offset_mv"],
+        delay_ns=figures["delay_ns"],
+        noise_uv=figures["noise_uv"],
+    )
+
+
+def main(argv=()):
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+
+    # take the block figures
+    figures = {}
+    for name in BLOCK_BENCHES:
+        figures.update(block_figures(name, folder, header, netlist))
+    p = parameters(corner, figures)
+    print(f"vref = {p.vref:.6f}")
+    print(f"taph_ratio = {p.taph:.6f}")
+    print(f"tapl_ratio = {p.tapl:.6f}")
+    print(f"offset_sleep_mv = {p.offset_sleep_mv:.3f}")
+    print(f"offset_burst_mv = {p.offset_burst_mv:.3f}")
+    print(f"comparator_delay_ns = {p.delay_ns:.1f}")
+    print("model: the comparator noise is an estimate from .noise (ngspice has no noise in a transient)")
+    print(f"noise_estimate_uv = {p.noise_uv:.1f}")
+    print(f"vhigh_noise_estimate_mv = {model.vhigh_noise(p) * 1e3:.3f}")
+    predicted = model.vhigh(p)
+    print(f"vhigh_model = {predicted:.5f}")
+    print(f"vlow_model = {model.vlow(p):.5f}")
+    print(f"vlow_model_at_180mv_us = {model.vlow(p, 0.180):.5f}")
+    if "--blocks-only" in argv:
+        print("model: blocks only, no slow ramp of the whole IP")
+        return 0
+
+    # run the whole IP on a slow ramp
+    where, _ = simulate("ramp", RAMP_BENCH, folder, header, netlist)
+    record = read_wrdata(where / "model_ramp.dat", ["vstore", "en"])
+    transistor = rising_level(record)
+    print(f"vhigh_transistor = {transistor:.5f}")
+    print(f"vhigh_error_mv = {abs(predicted - transistor) * 1e3:.3f}")
+    print(f"vhigh_signed_error_mv = {(predicted - transistor) * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
