@@ -61,11 +61,27 @@ The figures below are from `signoff run signoff/yelgate.toml` in the clean-clone
 | VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.39 mV | 0.62 mV | 0.33 mV | kick |
 | VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.21 mV** | **8.22 mV** | **2.45 mV** | kick |
 | Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.68 mV | 0.85 mV | 0.99 mV | drift |
-| Model Vhigh against the transistors | at most 10 mV | not built | | | model |
+| Model Vhigh against the transistors | at most 10 mV | 2.68 mV | 0.85 mV | 7.48 mV | model (signoff sim runs, one corner a run, not the CI run) |
 
 All 30 thresholds samples complete, and the Vhigh sigma is 24.7 mV against 20 mV. The disable lag is 80 to 89 mV, because wiring from the nets that follow the node (PG, PBIAS) to the core gate NG makes VREF sag as the node falls, which the track order of the reference layout and a 96 fF slew capacitor only partly repair. Both stand in signoff/pending with their attempts in doc/failures.rst. Three rows are met with little margin: the powerup current at ss_cold (0.939 of 1 uA, against 0.692 uA in the CI run of 168c884), the 200 uA burst error at ss_cold (38.5 of 40 mV, against 30.8 mV) and the 200 uA settling at ss_cold (984 of 1000 ns). Both rises came with the new start-up and timer of the reference and the LDO's disable kick. A run of the powerup bench at ss_cold with the reference changes alone gave 0.778 uA, and a copy of the cycle deck with the disable kick alone gave a 32.8 mV burst error, so the rest of each rise has not been traced. The planted no_startup fault is caught by reference_startup.
 
 On the harvester's own slope (2.5 to 3.1 mV/us near Vhigh) EN rises 28.9, 38.9 and 17.7 mV above the static Vhigh at tt, ss_cold and ff_hot (copies of the cycle deck, schematic core), nearly all of it the comparator's sleep bias. A 40 nA sleep tail in place of 20 nA took 16 mV off at ss_cold in a copy of the comparator, which is not built yet.
+
+## Threshold model
+
+yelgate/model.py gives both thresholds as equations in the block figures of one corner:
+
+| Figure | Equation |
+|---|---|
+| Vhigh | (VREF + Vos,sleep) / kH |
+| Vlow on a node falling at S | (VREF + Vos,burst) / kL - S td |
+| Vhigh noise (estimate) | vn / kH |
+
+VREF comes from the reference testbench (bench/block/reference_vref.sp), the sleep and burst tap ratios kH and kL from the divider testbench (bench/block/divider_ratio.sp), the comparator's offsets Vos on a slow rise in sleep bias and on a fall in burst bias, and its delay td at a 60 mV/us fall, from the comparator testbench (bench/block/comparator.sp). The comparator's input noise vn comes from .noise at its trip point in sleep bias (bench/block/comparator_noise.sp), the first-stage output noise integrated from 1 Hz to 100 MHz and divided by the first-stage gain. ngspice has no noise in a transient, so every noise figure is an estimate and is printed as one.
+
+The model bench (`signoff sim signoff/yelgate.toml model --corner tt`) simulates those block testbenches on the configured netlists of the corner, builds the model from their figures, then ramps the whole IP at 0.1 mV/us through Vhigh (bench/model_ramp.sp) and prints the model's Vhigh against the transistors' as `model.vhigh_error_mv`, which the row model_vhigh holds to 10 mV. It exits non-zero when a testbench fails or leaves out a figure. In `signoff sim` runs of the model bench, one corner a run (threshold core extracted, the rest schematic), the error was 2.68 mV at tt, 0.85 mV at ss_cold and 7.48 mV at ff_hot. The model is the higher at each corner. At ff_hot about 5 mV of it is a dip of the node at the enable edge: the LDO is enabled one stage ahead of EN and charges its 10 pF output from the node before EN crosses mid-rail, and the bench reads Vhigh at that crossing (a copy of the ramp deck with VREF and SENSE saved, ff_hot). The model leaves that dip out.
+
+`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws 10,000 parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. The datasheet's Vhigh histogram reads those parameters.
 
 ## Layout of the threshold core
 
@@ -92,6 +108,9 @@ The project needs the `signoff` command, ngspice with the kit's OSDI models, and
 | `make sim` | draws the threshold core, then runs the charge-and-burst cycle at the typical corner on it and prints each figure with the verdict of each row (about 10 minutes). It exits non-zero while a row of the cycle misses at tt, as disable_lag does now (it stands in signoff/pending). |
 | `make layout` | draws the threshold core into build/gds, and writes the extracted reference with the schematic's `selft=0` on its npn13G2 (build/extracted/reference_selft0.spice) |
 | `make test` | runs what CI runs: the unit tests, the layouts, `signoff run` on signoff/input_pair.toml, signoff/divider.toml, signoff/reference.toml and signoff/yelgate.toml, and the open items |
+| `make yield` | takes block mismatch sigmas at each corner from 30 fixed-seed samples of the block testbenches, and writes the model's untrimmed threshold yield to doc/yield.rst (about an hour on 4 cores, outside CI) |
 | `make crossings` | runs every block testbench at four corner crossings outside the sign-off corners and writes doc/crossings.rst (about 15 minutes, outside CI) |
+
+Yelgate has no synthesised logic. Its only gates are the hv transistors of the enable buffer, drawn by hand in circuit/enable_buffer.sp, so it has no OpenROAD flow.
 
 CI (`.ci/run`) installs make, patch and python3-venv where they are missing, puts numpy, scipy, pytest, matplotlib and klayout into a venv outside the clone, and runs `make test`.
