@@ -21,16 +21,20 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration in signoff/, each whole
+# The drawn blocks' configurations spend most of their time in single-threaded DRC and
+# LVS, so they run beside the whole-circuit sign-off instead of before it. Each log is
+# printed whole when its run ends.
 signoff: layout
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "signoff: running $$config"; \
-		start=$$(date +%s); \
-		signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
-		echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
-		tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; exit 1; }; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "signoff: running signoff/$*.toml"
+	@start=$$(date +%s); \
+	signoff run signoff/$*.toml > build/signoff_$*.log 2>&1; \
+	cat build/signoff_$*.log; \
+	echo "signoff: signoff/$*.toml took $$(( $$(date +%s) - start )) s"; \
+	tail -n 1 build/signoff_$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of signoff/$*.toml failed"; exit 1; }
 
 pending:
 	@echo "Open items (signoff/pending):"
