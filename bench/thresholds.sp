@@ -5,10 +5,11 @@
 .param iload=20u
 
 * node: power-up, slow rise through Vhigh, slow fall through Vlow
-* The node moves at 0.1 mV/us over each threshold's whole limit window and a margin past
-* it (1.50 to 1.72 V up, 1.28 to 1.12 V down), and 10 to 100 times faster in between, where no
-* edge is expected. A threshold outside its window therefore still has a crossing.
-Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 150u 1.50 2350u 1.72 2394u 1.28 3994u 1.12)
+* The node moves at 0.1 mV/us over each threshold's limit window and a margin past it
+* (1.50 to 1.72 V up, 1.28 to 1.12 V down), and 10 to 100 times faster in between. The
+* quick parts reach 1.80 V and start from there down, so a threshold outside its window
+* still gives an edge, and a figure that fails its row.
+Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 150u 1.50 2350u 1.72 2430u 1.80 2482u 1.28 4082u 1.12)
 Rramp rsrc vstore 100
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
@@ -23,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * cap the step: mismatch samples 18 (1 us) and 23 (0.5 us) stopped at the falling edge
-tran 20n 3994u 0 0.35u
+tran 20n 4082u 0 0.35u
 wrdata ramp.dat v(vstore) v(en)
 .endc
 .end
