@@ -1,9 +1,13 @@
-* Yelgate Vhigh over 0 to 70 C
+* Yelgate thresholds over 0 to 70 C
 .include circuit/comparator.sp
 .include circuit/yelgate.sp
 
-* node: power-up, then a slow rise through Vhigh
-Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 3100u 1.75)
+* node: power-up, slow rise through Vhigh, slow fall through Vlow
+* The slow parts span the limit windows of Vhigh (1.50 to 1.70 V) and Vlow (1.13 to 1.27 V),
+* with 10 to 20 mV beyond them for EN to finish its edge, because a threshold within its limits
+* must be crossed at the 0.1 mV/us of the thresholds bench, and one outside them fails that
+* bench anyway. The quick parts in between only shorten the run.
+Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 150u 1.50 2350u 1.72 2394u 1.28 3994u 1.12)
 Rramp rsrc vstore 100
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
@@ -24,7 +28,7 @@ foreach temperature 0 27 70
   echo "drift: ramp at $temperature C"
   reset
   option temp=$temperature
-  tran 20n 3100u 0 1u
+  tran 20n 3994u 0 1u
   wrdata drift_{$temperature}c.dat v(vstore) v(en)
   destroy all
 end

@@ -173,17 +173,27 @@ def test_rising_level_never_enabled():
         post.rising_level({"scale": time, "vstore": node, "en": np.zeros_like(node)})
 
 
-def write_drift_ramp(directory, temperature, vhigh):
-    time = np.linspace(0, 3.1e-3, 3101)
-    node = np.interp(time, [0, 20e-6, 100e-6, 3.1e-3], [0, 1.45, 1.45, 1.75])
-    enable = np.where(node > vhigh, node, 0.0)
-    rows = np.column_stack([time, node, enable])
+def drift_ramp(vhigh, vlow=1.2):
+    time = np.linspace(0, 3.994e-3, 39941)
+    node = np.interp(time, [0, 20e-6, 100e-6, 150e-6, 2350e-6, 2394e-6, 3994e-6],
+                     [0, 1.45, 1.45, 1.50, 1.72, 1.28, 1.12])
+    rise = time[np.argmax(node > vhigh)]
+    enable = np.where(time >= rise, node, 0.0)
+    if vlow is not None:
+        fall = time[(time > 2394e-6) & (node < vlow)][0]
+        enable = np.where(time >= fall, 0.0, enable)
+    return {"scale": time, "vstore": node, "en": enable}
+
+
+def write_drift_ramp(directory, temperature, vhigh, vlow=1.2):
+    record = drift_ramp(vhigh, vlow)
+    rows = np.column_stack([record["scale"], record["vstore"], record["en"]])
     np.savetxt(directory / f"drift_{temperature}c.dat", rows, header="time v(vstore) v(en)", comments="")
 
 
-def drift_from_files(directory, levels):
+def drift_from_files(directory, levels, vlow_levels=None):
     for temperature, vhigh in levels.items():
-        write_drift_ramp(directory, temperature, vhigh)
+        write_drift_ramp(directory, temperature, vhigh, (vlow_levels or {}).get(temperature, 1.2))
     figures, problem = post.run("drift", str(directory))
     assert problem is None
     return figures
@@ -202,6 +212,39 @@ def test_drift_bowed_curve(tmp_path):
 def test_drift_either_direction(tmp_path, levels):
     print(f"drift: Vhigh of {levels} gives 25 mV whichever end is higher")
     assert drift_from_files(tmp_path, levels)["vhigh_drift_mv"] == pytest.approx(25, abs=0.2)
+
+
+def test_drift_vlow_at_each_temperature(tmp_path):
+    print("drift: Vlow on the fall at each temperature, apart from Vhigh on the rise")
+    figures = drift_from_files(tmp_path, {0: 1.600, 27: 1.605, 70: 1.610}, {0: 1.190, 27: 1.200, 70: 1.215})
+    assert figures["vlow_0c"] == pytest.approx(1.190, abs=1e-4)
+    assert figures["vlow_27c"] == pytest.approx(1.200, abs=1e-4)
+    assert figures["vlow_70c"] == pytest.approx(1.215, abs=1e-4)
+    assert figures["vhigh_27c"] == pytest.approx(1.605, abs=1e-4)
+    assert figures["vhigh_drift_mv"] == pytest.approx(10, abs=0.2)
+
+
+def test_drift_without_a_fall(tmp_path):
+    print("drift: an EN that never falls keeps the Vhigh figures and gives a problem")
+    write_drift_ramp(tmp_path, 0, 1.600)
+    write_drift_ramp(tmp_path, 27, 1.605, vlow=None)
+    write_drift_ramp(tmp_path, 70, 1.610)
+    figures, problem = post.run("drift", str(tmp_path))
+    assert problem and "27 C" in problem
+    assert figures["vhigh_drift_mv"] == pytest.approx(10, abs=0.2)
+    assert "vlow_27c" not in figures
+
+
+def test_drift_garbled_file(tmp_path):
+    print("drift: a garbled row in one temperature's file fails")
+    for temperature in post.DRIFT_TEMPERATURES_C:
+        write_drift_ramp(tmp_path, temperature, 1.600)
+    path = tmp_path / "drift_70c.dat"
+    text = path.read_text().splitlines()
+    text[30000] = text[30000].rsplit(" ", 1)[0] + " 1.2.0"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        post.run("drift", str(tmp_path))
 
 
 def test_drift_missing_temperature(tmp_path):

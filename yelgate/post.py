@@ -107,6 +107,18 @@ def drift_figures(levels):
     return figures
 
 
+def drift_ramps(records):
+    """Vhigh and its spread, then Vlow, from {temperature: record} of ramps up and down."""
+    figures = drift_figures({temperature: rising_level(record) for temperature, record in records.items()})
+    for temperature, record in records.items():
+        try:
+            _, vlow = threshold_levels(record)
+        except MeasureError as error:
+            return figures, f"no Vlow at {temperature} C: {error}"
+        figures[f"vlow_{temperature}c"] = vlow
+    return figures, None
+
+
 def early_edges(record, limit=EARLY_NODE_V):
     """Rising EN edges while the node is under limit."""
     time, node = record["scale"], record["vstore"]
@@ -140,9 +152,9 @@ def run(bench, directory):
         vhigh, vlow = threshold_levels(_load(directory, "ramp.dat", ["vstore", "en"]))
         return {"vhigh": vhigh, "vlow": vlow, "hysteresis": vhigh - vlow}, None
     if bench == "drift":
-        levels = {temperature: rising_level(_load(directory, f"drift_{temperature}c.dat", ["vstore", "en"]))
-                  for temperature in DRIFT_TEMPERATURES_C}
-        return drift_figures(levels), None
+        records = {temperature: _load(directory, f"drift_{temperature}c.dat", ["vstore", "en"])
+                   for temperature in DRIFT_TEMPERATURES_C}
+        return drift_ramps(records)
     if bench == "recharge":
         return second_burst(_load(directory, "recharge.dat", ["vstore", "en", "vout"])), None
     if bench == "startup":
