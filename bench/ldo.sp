@@ -61,6 +61,12 @@ ac dec 40 10 10g
 let loop = -v(vout) / v(fb)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+
+* write the loop for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_loop.dat loop_db loop_deg
+
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
 meas ac dc_gain_db find loop_db at=10
