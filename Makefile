@@ -7,7 +7,7 @@ CONFIGS := signoff/input_pair.toml signoff/divider.toml signoff/reference.toml $
 LAYOUT_PYTHON ?= $(PYTHON)
 DRAWN := reference divider input_pair
 
-.PHONY: sim test unit signoff pending layout layout-images crossings clean
+.PHONY: sim test unit signoff pending layout layout-images datasheet crossings clean
 
 # charge-and-burst cycle at the typical corner, on the drawn threshold core
 sim: layout
@@ -50,6 +50,11 @@ build/extracted/reference_selft0.spice: build/gds/reference.gds circuit/referenc
 # layout pictures for the datasheet, committed
 layout-images: layout
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/layout_$$cell.png || exit 1; done
+
+# datasheet pictures from the last sign-off run
+# Until yelgate.model exists, DATASHEET_FLAGS=--skip-model leaves the Vhigh histogram out.
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_FLAGS) build/signoff/yelgate
 
 # block testbenches at the crossings, run by hand outside CI
 crossings:
