@@ -1,0 +1,493 @@
+Yelgate datasheet
+=================
+
+Yelgate is a storage-capacitor supervisor with a gated 0.8 V LDO, in IHP SG13G2,
+for battery-less harvesting tags. It watches a storage node (VSTORE) that a
+rectifier charges, and it takes its own supply from that node. When the node rises
+through Vhigh (1.60 V), EN is asserted, the LDO starts and your load may run. When
+the node has fallen to Vlow (1.20 V), EN is released and the LDO output is pulled to
+ground. Both thresholds are untrimmed, and there are no trim pins. Between bursts the
+IP sleeps at about 220 nA.
+
+The thresholds come from a subthreshold beta-multiplier reference (VREF, 0.40 V),
+an rhigh divider and a continuous-time comparator. The divider taps a 20 MOhm sleep
+string at 1/4 of the node for Vhigh, and an EN-switched 1.2 MOhm burst string at 1/3
+for Vlow, so the taps follow a node that falls at about 180 mV/us. The comparator is
+biased at nanoamps in sleep and raised to microamps while EN is high. The LDO
+regulates twice the reference (VREF2, 0.80 V) with a five-transistor error amplifier
+and a PMOS pass device. It is enabled one stage ahead of EN and disabled only after
+EN has fallen, so it regulates before your load turns on and stays on until the load
+is off.
+
+.. code-block:: text
+
+               VSTORE (1.1 to 1.8 V, the only supply)
+      ┌────────────┬──────────────┬──────────────┬──────────────┐
+   ┌──┴────────┐ ┌─┴──────────┐ ┌─┴──────────┐ ┌─┴───────────┐ ┌┴─────────┐
+   │ reference │ │ divider    │ │ comparator │ │enable_buffer│ │ ldo      │
+   │ VREF  ────┼─┼────────────┼►│ INN        │ │ NAND(OUT,   │ │          │
+   │ VREF2 ────┼─┼────────────┼─┼────────────┼─┼─────────────┼►│ 5T amp + ├──► VOUT
+   │ PBIAS ────┼─┼────────────┼►│ bias       │ │   RDY)      │ │ hv PMOS  │
+   │ RDY   ────┼─┼────────────┼─┼────────────┼►│ EN stage,   │ │ pass     │
+   └───────────┘ │ SENSE ─────┼►│ INP   OUT ─┼►│ ENB NOR ────┼►│ enable   ├──► EN (load)
+                 └─────▲──────┘ └─────▲──────┘ └──────┬──────┘ └──────────┘
+                       └── EN ────────┴───────────────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VSTORE
+     - supply
+     - Storage node and the only supply. The storage capacitor and the harvester
+       connect here.
+   * - VOUT
+     - output
+     - 0.80 V for 20 to 200 uA while EN is high, pulled to ground in sleep. It
+       carries 10 pF of on-chip output capacitance.
+   * - EN
+     - output
+     - High, at the node level, while your load may run. Rated for 5 pF to ground,
+       for example the gate of a load switch.
+   * - VSS
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - Storage node VSTORE in operation
+     - 1.1 to 1.8 V
+     - The LDO is characterized over this range.
+   * - Storage capacitor
+     - 1.1 nF
+     - The only value simulated.
+   * - Load on VOUT while EN is high
+     - 20 to 200 uA
+     -
+   * - Load on EN
+     - up to 5 pF
+     - Every whole-circuit testbench carries 5 pF.
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Harvester
+     - more than 1 uA at every node level up to 1.45 V
+     - The testbenches charge the node from 2.0 V behind 100 kOhm.
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``signoff run signoff/yelgate.toml`` in the clean-clone CI run
+of commit e74f51d, unless the row names another run. Corners: tt is tt MOS at 27 C.
+ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
+passives and HBT at 70 C. Minimum and maximum are taken over the three corners, and
+where a row says so, over the 30 samples of the fixed-seed mismatch run at tt as well.
+Typical is tt.
+
+Every figure in the table is simulated on a netlist in which the reference, the
+divider and the comparator's input pair are extracted (C only), while the rest of the
+comparator, the enable buffer, the LDO and the top-level wires are schematic with
+estimated wire loads. The sign-off labels such a figure schematic, and so does the
+View column. No figure here comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter and conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench
+     - View
+   * - Sleep current, node at 1.4 V
+     -
+     - 221.6 nA
+     -
+     - at most 400 nA (tt)
+     - sleep
+     - schematic
+   * - Sleep current, node at 1.4 V, 70 C
+     -
+     - 268.0 nA
+     -
+     - at most 300 nA (stretch, tt)
+     - sleep
+     - schematic
+   * - Vhigh, 0.1 mV/us rise, corners and mismatch samples
+     - 1.5425 V
+     - 1.5995 V
+     - 1.6650 V
+     - 1.50 to 1.70 V
+     - thresholds
+     - schematic
+   * - Vlow, 0.1 mV/us fall, corners and mismatch samples
+     - 1.1445 V
+     - 1.1964 V
+     - 1.2471 V
+     - 1.13 to 1.27 V
+     - thresholds
+     - schematic
+   * - Hysteresis, Vhigh minus Vlow, corners and mismatch samples
+     - 0.380 V
+     - 0.403 V
+     - 0.418 V
+     - at least 0.32 V
+     - thresholds
+     - schematic
+   * - Vhigh sigma, 30 fixed-seed samples at tt
+     -
+     - 24.7 mV
+     -
+     - at most 20 mV, **missed**
+     - thresholds
+     - schematic
+   * - Vhigh drift, highest minus lowest at 0, 27 and 70 C
+     - 0.68 mV
+     - 0.68 mV
+     - 0.99 mV
+     - at most 20 mV (stretch)
+     - drift
+     - schematic
+   * - Node at the rising EN edge, charged from the harvester
+     - 1.629 V
+     - 1.629 V
+     - 1.639 V
+     - 1.50 to 1.70 V
+     - cycle
+     - schematic
+   * - Node at the falling EN edge, 20 uA
+     - 1.173 V
+     - 1.177 V
+     - 1.192 V
+     - at most 1.27 V
+     - cycle
+     - schematic
+   * - Node at the falling EN edge, 200 uA
+     - 1.110 V
+     - 1.110 V
+     - 1.115 V
+     - at most 1.27 V
+     - cycle
+     - schematic
+   * - Disable lag under the static Vlow, 200 uA
+     - 80.3 mV
+     - 86.3 mV
+     - 88.5 mV
+     - at most 30 mV, **missed**
+     - cycle
+     - schematic
+   * - EN edges in one cycle, rising and falling
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+     - exactly 1 and 1
+     - cycle
+     - schematic
+   * - VREF at the rising EN edge
+     - 0.3992 V
+     - 0.4001 V
+     - 0.4023 V
+     - 0.36 to 0.44 V
+     - cycle
+     - schematic
+   * - LDO output, 20 and 200 uA, node 1.1 to 1.8 V
+     - 0.795 V
+     - 0.799 V (20 uA, 1.4 V)
+     - 0.806 V
+     - 0.76 to 0.84 V
+     - ldo
+     - schematic
+   * - LDO phase margin, same points
+     - 55.0 deg
+     - 64.5 to 82.8 deg
+     - 115.3 deg
+     - at least 45 deg
+     - ldo
+     - schematic
+   * - LDO gain margin, same points
+     - 14.1 dB
+     - 14.4 to 27.3 dB
+     - 27.5 dB
+     - at least 10 dB
+     - ldo
+     - schematic
+   * - VOUT error in the burst, from 1 us after enable, 20 uA
+     - 7.6 mV
+     - 12.5 mV
+     - 13.9 mV
+     - at most 40 mV
+     - cycle
+     - schematic
+   * - VOUT error in the burst, from 1 us after enable, 200 uA
+     - 31.6 mV
+     - 36.7 mV
+     - 38.5 mV
+     - at most 40 mV
+     - cycle
+     - schematic
+   * - LDO settling to 2% after enable, 20 uA
+     - 268 ns
+     - 451 ns
+     - 882 ns
+     - at most 1000 ns
+     - cycle
+     - schematic
+   * - LDO settling to 2% after enable, 200 uA
+     - 663 ns
+     - 663 ns
+     - 984 ns
+     - at most 1000 ns
+     - cycle
+     - schematic
+   * - Highest VOUT from enable to 1 us after disable, 20 uA
+     - 0.809 V
+     - 0.812 V
+     - 0.836 V
+     - at most 0.84 V
+     - cycle
+     - schematic
+   * - Highest VOUT from enable to 1 us after disable, 200 uA
+     - 0.795 V
+     - 0.801 V
+     - 0.807 V
+     - at most 0.84 V
+     - cycle
+     - schematic
+   * - VOUT 4 ms into sleep, node at 1.4 V
+     - 0.012 mV
+     - 0.018 mV
+     - 0.035 mV
+     - at most 50 mV
+     - sleep
+     - schematic
+   * - VOUT before a second burst, after a 4 ms recharge
+     - 0.011 mV
+     - 0.015 mV
+     - 0.028 mV
+     - at most 50 mV
+     - recharge
+     - schematic
+   * - Highest VOUT in that second burst
+     - 0.802 V
+     - 0.803 V
+     - 0.819 V
+     - at most 0.84 V
+     - recharge
+     - schematic
+   * - Highest supply current while the node charges from zero to 1.45 V, EN low
+     - 0.515 uA
+     - 0.628 uA
+     - 0.939 uA
+     - at most 1 uA
+     - powerup
+     - schematic
+   * - VREF 50 us after a 1 us or 1 ms ramp, over its running value
+     - 0.9990
+     - 1.0000 to 1.0026
+     - 1.0085
+     - 0.99 to 1.01
+     - startup
+     - schematic
+   * - Rising EN edges below a 1.45 V node, 1 us and 1 ms ramps
+     - 0
+     - 0
+     - 0
+     - 0
+     - startup
+     - schematic
+   * - VREF shift 1 us after an EN edge, node at 1.6 V
+     - 0.33 mV
+     - 0.39 mV
+     - 0.62 mV
+     - at most 1 mV (stretch)
+     - kick
+     - schematic
+   * - VREF2 shift 1 us after an EN edge, node at 1.6 V
+     - 2.21 mV
+     - 2.21 mV
+     - 8.22 mV
+     - at most 2 mV (stretch), **missed**
+     - kick
+     - schematic
+   * - Model Vhigh against the transistors, at each corner
+     - not yet in this document
+     -
+     -
+     - at most 10 mV
+     - model
+     - model
+   * - Yield from the model
+     - not yet in this document
+     -
+     -
+     -
+     - model
+     - model
+
+The mismatch extremes of Vhigh, Vlow and the hysteresis, and the Vhigh sigma, are
+from the 30 fixed-seed samples at tt only. The extremes were read from
+``signoff sim signoff/yelgate.toml thresholds --corner tt --samples 30``, which ran
+the circuits of e74f51d and gave the same 24.7 mV sigma as the CI run. In that run
+the Vlow sigma is 20.4 mV, for which the specification sets no limit. The typical LDO
+output is the tt point at 20 uA and a 1.4 V node, from ``signoff sim`` of the ldo
+bench at tt on the same circuits.
+
+Three rows are not met, and stand open with their best figure above:
+
+* The Vhigh sigma is 24.7 mV against 20 mV. VREF carries about 6 mV of sigma (24 mV
+  at the node) and the comparator about 3.3 mV (13 mV at the node).
+* The disable lag at 200 uA is 80.3 mV at best against 30 mV, because VREF sags while
+  the node falls at 180 mV/us.
+* The VREF2 shift at an EN edge is 2.21 mV at best against its 2 mV stretch goal, and
+  8.22 mV at ss_cold.
+
+Three met rows have little margin at ss_cold: the power-up current (0.939 of 1 uA),
+the 200 uA burst error (38.5 of 40 mV) and the 200 uA settling (984 of 1000 ns).
+
+Typical curves
+--------------
+
+The PNGs below are written by ``scripts/datasheet.py``. They were made from
+``signoff sim`` runs of single benches, one corner each: the cycle bench at tt, the
+drift and ldo benches at tt, ss_cold and ff_hot, and the 30-sample thresholds run at
+tt, on the testbenches committed with this document and the circuits of e74f51d. Each
+picture names its bench, corner and view. The same script regenerates them from a
+full sign-off run (see the last section).
+
+.. figure:: img/cycle.png
+
+   One charge-and-burst cycle from a node charged from zero, at 20 and 200 uA, with
+   the first burst enlarged below (cycle bench, tt, schematic). The harvester is
+   2.0 V behind 100 kOhm.
+
+In this run EN stays high for 13.6 us at 20 uA and for 2.95 us at 200 uA. The node
+falls from 1.629 V to 1.177 V and to 1.110 V respectively.
+
+.. figure:: img/thresholds_temperature.png
+
+   Vhigh on a 0.1 mV/us rise and Vlow on a 0.1 mV/us fall at 0, 27 and 70 C, with
+   the process and passives of each corner (drift bench, schematic).
+
+Vhigh moves by 0.66, 0.84 and 0.88 mV over 0 to 70 C at tt, ss_cold and ff_hot, and
+Vlow by 1.45, 1.39 and 0.63 mV. These runs used the drift bench with its shortened
+ramp, and their Vhigh drift differs from the CI figures in the table by up to 0.11 mV.
+
+.. figure:: img/ldo_vout.png
+
+   LDO output at 20 and 200 uA and a node of 1.1, 1.4 and 1.8 V at each corner
+   (ldo bench, schematic).
+
+.. figure:: img/ldo_loop.png
+
+   LDO loop gain and phase at 200 uA and a 1.4 V node at each corner, with the loop
+   broken at the feedback gate (ldo bench, schematic).
+
+Note that at ss_cold and 200 uA the loop gain stays within 2 dB under 0 dB up to
+about 20 MHz, where the phase is still above -95 deg. The crossover, and with it the
+phase margin, therefore moves a long way for a small change in gain, which is why
+that corner reads up to 115 deg.
+
+The histogram of Vhigh over the 30 mismatch samples beside the model's Vhigh is not
+yet in this document, because the model is not built yet. ``scripts/datasheet.py``
+draws it to img/vhigh_histogram.png once ``yelgate.model`` provides
+``load_parameters`` and ``sample_vhigh`` with their parameters in
+doc/yield_parameters.csv.
+
+Application notes
+-----------------
+
+Choosing the storage capacitor and the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each burst takes from the storage capacitor the energy between the two thresholds,
+``E = C (Vhigh^2 - Vlow^2) / 2``, which is 0.62 nJ for 1.1 nF at 1.60 and 1.20 V. The
+LDO is linear, so your load receives only VOUT times its current for the length of
+the burst. In the cycle bench at tt that was about 0.22 nJ at 20 uA and 0.47 nJ at
+200 uA.
+
+The node falls at about I/C while EN is high. With 1.1 nF that is 18 mV/us at 20 uA
+and 182 mV/us at 200 uA, and the 0.4 V between the thresholds lasts 22 us and 2.2 us.
+The IP itself also draws current in a burst. In the cycle bench at tt the node fell at
+33 mV/us on average at 20 uA, which, with the harvester's share, puts the IP's own
+draw near 20 uA. This is an estimate from the slope of the node, and no testbench
+measures it. The 20 uA burst lasted 13.6 us.
+
+The fall rate sets the disable lag. The reference and the comparator need time to
+follow a falling node, so EN falls further under the static Vlow as the node falls
+faster. At tt the lag was 19.1 mV at 20 uA and 86.3 mV at 200 uA, and at 200 uA the
+node reached 1.110 V at the falling EN edge, only 10 mV above the bottom of the LDO's
+characterized range. A larger capacitor slows the fall and shortens the lag, and a
+smaller one does the opposite. Note that only 1.1 nF has been simulated.
+
+Between bursts the harvester must recharge the capacitor from Vlow to Vhigh while the
+IP sleeps. With the testbench harvester the next enable came 152 us after the first at
+20 uA and 192 us after it at 200 uA (cycle bench, tt).
+
+Power-up from zero
+~~~~~~~~~~~~~~~~~~
+
+While the node charges from zero, RDY holds EN low until the reference has run for
+about 50 us (tt) and the comparator's input pair has headroom. Until RDY rises, the
+LDO's pass gate is held at the node. The IP then draws at most 0.94 uA up to a
+1.45 V node (powerup bench, all corners), so your harvester must supply more than
+that at every node level, or the node will stop short of Vhigh. A harvester weaker
+than the 100 kOhm testbench source has not been simulated. The startup bench
+counts no rising EN edge below a 1.45 V node for 1 us and 1 ms ramps at any corner.
+That count starts at a 0.6 V node, under which no hv device conducts.
+
+Below 1.0 V
+~~~~~~~~~~~
+
+What the IP does with the node below 1.0 V has been simulated in two cases only, and
+neither has a limit.
+
+During power-up, the cycle bench at tt shows VOUT rising to 0.14 V while the node
+passes about 0.6 V, with EN low, before it returns to ground. Your load on VOUT must
+tolerate this.
+
+After a 200 uA burst at tt the node went on falling once EN had fallen at 1.110 V. It
+reached 0.923 V 40 us after the edge and stayed under 1.0 V for 64 us, because the IP
+drew current after the edge (about 10 to 30 uA by the slope of the node). VOUT took
+75 us to fall under 10 mV. After a 20 uA burst the node fell to 1.003 V. In both
+records a second burst followed. The cause of this draw has not been traced, and
+these figures come from one corner only.
+
+A node held below 1.1 V for long, a node that falls below the disable level because
+the harvester stops, and the regulation of the LDO below a 1.1 V node have not been
+simulated.
+
+Layout of the threshold core
+----------------------------
+
+The reference, the divider and the comparator's input pair are drawn by klayout.db
+scripts in layout/ and are simulated as extracted in every whole-circuit figure
+above. ``make layout-images`` writes the pictures.
+
+.. image:: img/layout_input_pair.png
+.. image:: img/layout_divider.png
+.. image:: img/layout_reference.png
+
+Regenerating the figures
+------------------------
+
+After a full ``signoff run signoff/yelgate.toml``, run ``make datasheet``, which
+calls ``scripts/datasheet.py`` on build/signoff/yelgate and rewrites the PNGs in
+doc/img. The script also takes several output folders of ``signoff sim``, in which
+an earlier folder takes precedence and a later one fills in the runs and rows that it
+lacks. It stops with an error when a file, a row or a column that it needs is
+missing. Until ``yelgate.model`` exists, add ``--skip-model``
+(``make datasheet DATASHEET_FLAGS=--skip-model``), which leaves out the Vhigh
+histogram and says so.

@@ -92,6 +92,7 @@ The project needs the `signoff` command, ngspice with the kit's OSDI models, and
 | `make sim` | draws the threshold core, then runs the charge-and-burst cycle at the typical corner on it and prints each figure with the verdict of each row (about 10 minutes). It exits non-zero while a row of the cycle misses at tt, as disable_lag does now (it stands in signoff/pending). |
 | `make layout` | draws the threshold core into build/gds, and writes the extracted reference with the schematic's `selft=0` on its npn13G2 (build/extracted/reference_selft0.spice) |
 | `make test` | runs what CI runs: the unit tests, the layouts, `signoff run` on signoff/input_pair.toml, signoff/divider.toml, signoff/reference.toml and signoff/yelgate.toml, and the open items |
+| `make datasheet` | redraws the curves of doc/datasheet.rst in doc/img from the last `signoff run signoff/yelgate.toml` (add `DATASHEET_FLAGS=--skip-model` while the model is not built) |
 | `make crossings` | runs every block testbench at four corner crossings outside the sign-off corners and writes doc/crossings.rst (about 15 minutes, outside CI) |
 
 CI (`.ci/run`) installs make, patch and python3-venv where they are missing, puts numpy, scipy, pytest, matplotlib and klayout into a venv outside the clone, and runs `make test`.
