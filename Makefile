@@ -8,7 +8,7 @@ LAYOUT_PYTHON ?= $(PYTHON)
 DRAWN := reference divider input_pair
 YIELD_CORES ?= 4
 
-.PHONY: sim test unit signoff pending layout layout-images crossings yield clean
+.PHONY: sim test unit signoff pending layout layout-images datasheet crossings yield clean
 
 # charge-and-burst cycle at the typical corner, on the drawn threshold core
 sim: layout
@@ -57,6 +57,11 @@ build/extracted/reference_selft0.spice: build/gds/reference.gds circuit/referenc
 # layout pictures for the datasheet, committed
 layout-images: layout
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/layout_$$cell.png || exit 1; done
+
+# datasheet pictures from the last sign-off run
+# Until yelgate.model exists, DATASHEET_FLAGS=--skip-model leaves the Vhigh histogram out.
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_FLAGS) build/signoff/yelgate
 
 # block testbenches at the crossings, run by hand outside CI
 crossings:

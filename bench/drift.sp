@@ -1,9 +1,12 @@
-* Yelgate Vhigh over 0 to 70 C
+* Yelgate thresholds over 0 to 70 C
 .include circuit/comparator.sp
 .include circuit/yelgate.sp
 
-* node: power-up, then a slow rise through Vhigh
-Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 3100u 1.75)
+* node: power-up, slow rise through Vhigh, slow fall through Vlow
+* The ramp is the thresholds bench's: 0.1 mV/us over each limit window and a margin past
+* it (1.50 to 1.72 V up, 1.28 to 1.12 V down), and 10 to 100 times faster in between,
+* up to 1.80 V, so a threshold outside its window still gives an edge.
+Vramp rsrc 0 pwl(0 0 20u 1.45 100u 1.45 150u 1.50 2350u 1.72 2430u 1.80 2482u 1.28 4082u 1.12)
 Rramp rsrc vstore 100
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
@@ -24,7 +27,7 @@ foreach temperature 0 27 70
   echo "drift: ramp at $temperature C"
   reset
   option temp=$temperature
-  tran 20n 3100u 0 1u
+  tran 20n 4082u 0 1u
   wrdata drift_{$temperature}c.dat v(vstore) v(en)
   destroy all
 end

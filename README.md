@@ -111,6 +111,7 @@ The project needs the `signoff` command, ngspice with the kit's OSDI models, and
 | `make layout` | draws the threshold core into build/gds, and writes the extracted reference with the schematic's `selft=0` on its npn13G2 (build/extracted/reference_selft0.spice) |
 | `make test` | runs what CI runs: the unit tests, the layouts, `signoff run` on signoff/input_pair.toml, signoff/divider.toml, signoff/reference.toml and signoff/yelgate.toml, and the open items |
 | `make yield` | takes block mismatch sigmas at each corner from 30 fixed-seed samples of the block testbenches, and writes the model's untrimmed threshold yield to doc/yield.rst (about an hour on 4 cores, outside CI) |
+| `make datasheet` | redraws the curves of doc/datasheet.rst in doc/img from the last `signoff run signoff/yelgate.toml` |
 | `make crossings` | runs every block testbench at four corner crossings outside the sign-off corners and writes doc/crossings.rst (about 15 minutes, outside CI) |
 
 Yelgate has no synthesised logic. Its only gates are the hv transistors of the enable buffer, drawn by hand in circuit/enable_buffer.sp, so it has no OpenROAD flow.
