@@ -403,7 +403,9 @@ def model_vhigh():
     if not MODEL_PARAMETERS.is_file():
         raise DataError(f"{shown(MODEL_PARAMETERS)} is missing")
     parameters = model.load_parameters(MODEL_PARAMETERS)
-    samples = np.asarray(model.sample_vhigh(parameters, MODEL_COUNT, MODEL_SEED), dtype=float)
+    if "tt" not in parameters:
+        raise DataError(f"{shown(MODEL_PARAMETERS)} has no tt corner")
+    samples = np.asarray(model.sample_vhigh(parameters["tt"], MODEL_COUNT, MODEL_SEED), dtype=float)
     if samples.shape != (MODEL_COUNT,):
         raise DataError(f"sample_vhigh gave shape {samples.shape}, not ({MODEL_COUNT},)")
     if not np.all(np.isfinite(samples)) or samples.min() < 1.0 or samples.max() > 2.5:

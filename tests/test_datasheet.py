@@ -150,7 +150,7 @@ def test_model_samples_in_volts(monkeypatch, tmp_path, scale):
     parameters.write_text("name,value\n")
     monkeypatch.setattr(datasheet, "MODEL_PARAMETERS", parameters)
     generator = np.random.default_rng(1)
-    fake_model(monkeypatch, load_parameters=lambda path: {"path": path},
+    fake_model(monkeypatch, load_parameters=lambda path: {"tt": path},
                sample_vhigh=lambda params, count, seed: scale * generator.normal(1.6, 0.02, count))
     if scale == 1.0:
         assert datasheet.model_vhigh().mean() == pytest.approx(1.6, abs=1e-3)
