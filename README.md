@@ -95,7 +95,7 @@ The reference, the divider and the comparator's input pair are drawn by short kl
 
 In signoff/yelgate.toml all three drawn blocks are simulated as extracted (C only), so every whole-circuit row runs on the extracted threshold core, while the comparator, the enable buffer, the LDO and the top-level wires stay schematic with estimated wire loads. The extracted rhigh bodies are nets held only by wiring capacitance, which the default solver refactored at every iteration, so the configuration runs KLU. The reference is simulated from build/extracted/reference_selft0.spice, Magic's netlist with the schematic's `selft=0` on the npn13G2, which `make layout` writes. The divider's configuration also holds the planted layout fault: the TAPH tap drawn one unit too high, which its ratio row catches (LVS finds it as well). The no_startup fault leaves the start-up device out of both the reference's schematic and its layout.
 
-The vref_leg_resistor fault is a slip in typing the length of XRb, the VREF leg's summing resistor to ground. It is 4939 um in place of 4339 um in both the reference's schematic and its layout, so the resistor is 14% high and VREF is 8% high. In the block_reference bench on the extracted reference, VREF rises from 0.4000, 0.3985 and 0.4034 V to 0.4325, 0.4311 and 0.4361 V at tt, ss_cold and ff_hot. The vhigh row catches it. The thresholds bench on the patched, extracted threshold core gives Vhigh of 1.7305, 1.7295 and 1.7381 V at tt, ss_cold and ff_hot (Vlow leaves its range as well). Those runs used a ramp that stopped at 1.75 V. The thresholds bench now runs its 0.1 mV/us part up to 1.72 V and goes on at 1 mV/us to 1.80 V, so a Vhigh of 1.73 V still gives an edge. A slip that lifted Vhigh past 1.80 V would leave EN low on the whole ramp, and the bench would report no figure instead of catching the fault.
+The vref_leg_resistor fault is a slip in typing the length of XRb, the VREF leg's summing resistor to ground. It is 4939 um in place of 4339 um in both the reference's schematic and its layout, so the resistor is 14% high and VREF is 8% high. In the block_reference bench on the extracted reference, VREF rises from 0.4000, 0.3985 and 0.4034 V to 0.4325, 0.4311 and 0.4361 V at tt, ss_cold and ff_hot. The vhigh row catches it. The thresholds bench on the patched, extracted threshold core gives Vhigh of 1.7305, 1.7295 and 1.7381 V at tt, ss_cold and ff_hot (Vlow leaves its range as well). Those runs used a ramp that stopped at 1.75 V. The thresholds bench now runs its 0.1 mV/us part up to 1.72 V and goes on at 1 mV/us to 1.80 V, so a Vhigh of 1.73 V still gives an edge. On that ramp the fault gives a Vhigh of 1.7504 V at ff_hot (`signoff sim` of the thresholds bench on the patched copy, extracted threshold core), which the vhigh row fails. A slip that lifted Vhigh past 1.80 V would leave EN low on the whole ramp, and the bench would report no figure instead of catching the fault.
 
 ![Input pair](doc/img/layout_input_pair.png) ![Divider](doc/img/layout_divider.png) ![Reference](doc/img/layout_reference.png)
 
