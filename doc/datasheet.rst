@@ -420,10 +420,10 @@ the burst. In the cycle bench at tt that was about 0.22 nJ at 20 uA and 0.47 nJ 
 
 The node falls at about I/C while EN is high. With 1.1 nF that is 18 mV/us at 20 uA
 and 182 mV/us at 200 uA, and the 0.4 V between the thresholds lasts 22 us and 2.2 us.
-The IP itself also draws current in a burst. In the cycle bench at tt the node fell at
-33 mV/us on average at 20 uA, which, with the harvester's share, puts the IP's own
-draw near 20 uA. This is an estimate from the slope of the node, and no testbench
-measures it. The 20 uA burst lasted 13.6 us.
+The IP itself also draws current in a burst, mostly the comparator's burst bias
+(19.6 uA in the comparator testbench at tt, ``idd_burst_ua``). In the cycle bench at
+tt the node fell at 33 mV/us on average at 20 uA, which, with the harvester's share,
+agrees with an own draw near 20 uA. The 20 uA burst lasted 13.6 us.
 
 The fall rate sets the disable lag. The reference and the comparator need time to
 follow a falling node, so EN falls further under the static Vlow as the node falls
