@@ -100,7 +100,8 @@ Every figure in the table is simulated on a netlist in which the reference, the
 divider and the comparator's input pair are extracted (C only), while the rest of the
 comparator, the enable buffer, the LDO and the top-level wires are schematic with
 estimated wire loads. The sign-off labels such a figure schematic, and so does the
-View column. No figure here comes from the model.
+View column. Only the last two rows come from the model, and the model row compares
+it with the same netlist on a slow ramp.
 
 .. list-table::
    :header-rows: 1
@@ -322,19 +323,19 @@ View column. No figure here comes from the model.
      - at most 2 mV (stretch), **missed**
      - kick
      - schematic
-   * - Model Vhigh against the transistors, at each corner
-     - not yet in this document
-     -
-     -
+   * - Model Vhigh against the transistors, magnitude
+     - 0.85 mV
+     - 2.68 mV
+     - 7.48 mV
      - at most 10 mV
      - model
-     - model
-   * - Yield from the model
-     - not yet in this document
+     - model and schematic
+   * - Untrimmed threshold yield, 10,000 parts a corner
+     - 99.79%
+     - 99.92%
+     - 99.88% (ff_hot)
      -
-     -
-     -
-     - model
+     - make yield
      - model
 
 The mismatch extremes of Vhigh, Vlow and the hysteresis, and the Vhigh sigma, are
@@ -400,11 +401,21 @@ about 20 MHz, where the phase is still above -95 deg. The crossover, and with it
 phase margin, therefore moves a long way for a small change in gain, which is why
 that corner reads up to 115 deg.
 
-The histogram of Vhigh over the 30 mismatch samples beside the model's Vhigh is not
-yet in this document, because the model is not built yet. ``scripts/datasheet.py``
-draws it to img/vhigh_histogram.png once ``yelgate.model`` provides
-``load_parameters`` and ``sample_vhigh`` with their parameters in
-doc/yield_parameters.csv.
+.. figure:: img/vhigh_histogram.png
+
+   Vhigh of the 30 fixed-seed mismatch samples at tt (thresholds bench, threshold
+   core extracted) beside 10,000 parts drawn from the model with the tt parameters
+   of doc/yield_parameters.csv.
+
+The model's Vhigh sigma at tt is 27.3 mV against the 24.7 mV of the transistors. The
+model adds the VREF and comparator sigmas as if they were independent, and each block
+testbench drives the other block's side from an ideal source, so it reads about 10%
+high. With 30 samples the transistor sigma itself is known to about 13%. The model
+rows come from ``signoff sim signoff/yelgate.toml model`` at each corner (model
+against the whole IP on a slow ramp, threshold core extracted) and from
+``make yield`` (doc/yield.rst). The yield counts a part good when Vhigh, Vlow and the
+hysteresis are all within their limits. Note that the Vhigh sigma row, at most 20 mV,
+is a separate limit, which the design misses.
 
 Application notes
 -----------------
@@ -488,6 +499,5 @@ calls ``scripts/datasheet.py`` on build/signoff/yelgate and rewrites the PNGs in
 doc/img. The script also takes several output folders of ``signoff sim``, in which
 an earlier folder takes precedence and a later one fills in the runs and rows that it
 lacks. It stops with an error when a file, a row or a column that it needs is
-missing. Until ``yelgate.model`` exists, add ``--skip-model``
-(``make datasheet DATASHEET_FLAGS=--skip-model``), which leaves out the Vhigh
-histogram and says so.
+missing. ``--skip-model`` (``make datasheet DATASHEET_FLAGS=--skip-model``) leaves
+out the Vhigh histogram and says so.

@@ -132,17 +132,17 @@ def report(parameters, sample_count, draws, seed, command):
         "Block figures",
         "-------------",
         "",
-        "+---------+----------+----------+---------+----------+----------+----------+----------+----------+",
-        "| Corner  | VREF (V) | sigma    | TAPH    | sigma    | sleep    | sigma    | burst    | sigma    |",
-        "|         |          | (mV)     | ratio   | (%)      | offset   | (mV)     | offset   | (mV)     |",
-        "|         |          |          |         |          | (mV)     |          | (mV)     |          |",
-        "+=========+==========+==========+=========+==========+==========+==========+==========+==========+",
+        "+---------+----------+----------+---------+----------+---------+----------+----------+----------+----------+----------+",
+        "| Corner  | VREF (V) | sigma    | TAPH    | sigma    | TAPL    | sigma    | sleep    | sigma    | burst    | sigma    |",
+        "|         |          | (mV)     | ratio   | (%)      | ratio   | (%)      | offset   | (mV)     | offset   | (mV)     |",
+        "|         |          |          |         |          |         |          | (mV)     |          | (mV)     |          |",
+        "+=========+==========+==========+=========+==========+=========+==========+==========+==========+==========+==========+",
     ]
     for p in parameters:
         cells = [p.corner, f"{p.vref:.5f}", f"{p.vref_sigma_mv:.2f}", f"{p.taph:.5f}", f"{p.taph_sigma * 100:.3f}",
-                 f"{p.offset_sleep_mv:.2f}", f"{p.offset_sleep_sigma_mv:.2f}", f"{p.offset_burst_mv:.2f}",
+                 f"{p.tapl:.5f}", f"{p.tapl_sigma * 100:.3f}", f"{p.offset_sleep_mv:.2f}", f"{p.offset_sleep_sigma_mv:.2f}", f"{p.offset_burst_mv:.2f}",
                  f"{p.offset_burst_sigma_mv:.2f}"]
-        widths = [9, 10, 10, 9, 10, 10, 10, 10, 10]
+        widths = [9, 10, 10, 9, 10, 9, 10, 10, 10, 10, 10]
         lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
         lines.append("+" + "+".join("-" * width for width in widths) + "+")
     lines += [
@@ -150,10 +150,10 @@ def report(parameters, sample_count, draws, seed, command):
         "Thresholds and yield",
         "--------------------",
         "",
-        "+---------+-----------+-------------+-----------+-------------+---------------+--------------------+",
-        "| Corner  | Vhigh (V) | Vhigh sigma | Vlow (V)  | Vlow sigma  | Vhigh noise   | Yield (95%         |",
-        "|         |           | (mV)        |           | (mV)        | (mV, estimate)| interval)          |",
-        "+=========+===========+=============+===========+=============+===============+====================+",
+        "+---------+-----------+-------------+-----------+-------------+----------------+-------------------------+",
+        "| Corner  | Vhigh (V) | Vhigh sigma | Vlow (V)  | Vlow sigma  | Vhigh noise    | Yield (95% interval)    |",
+        "|         |           | (mV)        |           | (mV)        | (mV, estimate) |                         |",
+        "+=========+===========+=============+===========+=============+================+=========================+",
     ]
     for p in parameters:
         high, low = model.sample(p, draws, seed)
@@ -161,7 +161,7 @@ def report(parameters, sample_count, draws, seed, command):
         cells = [p.corner, f"{np.mean(high):.4f}", f"{np.std(high) * 1e3:.1f}", f"{np.mean(low):.4f}",
                  f"{np.std(low) * 1e3:.1f}", f"{model.vhigh_noise(p) * 1e3:.3f}",
                  f"{share * 100:.2f}% ({bottom * 100:.2f} to {top * 100:.2f})"]
-        widths = [9, 11, 13, 11, 13, 15, 20]
+        widths = [9, 11, 13, 11, 13, 16, 25]
         lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
         lines.append("+" + "+".join("-" * width for width in widths) + "+")
     lines += [
@@ -181,10 +181,28 @@ def main():
     parser.add_argument("-j", "--cores", type=int, default=4)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "yield")
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--report-only", action="store_true",
+                        help="rewrite doc/yield.rst from doc/yield_parameters.csv without simulating")
     arguments = parser.parse_args()
     corners = arguments.corner or list(CORNERS)
     if arguments.samples < 3:
         parser.error("at least 3 samples are needed for a sigma")
+
+    # name only the options that change the record
+    options = [f"--samples {arguments.samples}", f"--draws {arguments.draws}", f"--seed {arguments.seed}"]
+    options += [f"--corner {corner}" for corner in arguments.corner or []]
+    command = "python3 scripts/yield.py " + " ".join(options)
+
+    # rewrite the record from the saved parameters
+    if arguments.report_only:
+        saved = model.load_parameters(ROOT / "doc" / "yield_parameters.csv")
+        parameters = [saved[corner] for corner in corners if corner in saved]
+        if len(parameters) != len(corners):
+            raise model_bench.BenchError("doc/yield_parameters.csv lacks a corner")
+        (ROOT / "doc" / "yield.rst").write_text(report(parameters, arguments.samples, arguments.draws,
+                                                       arguments.seed, command))
+        print("yield: rewrote doc/yield.rst from doc/yield_parameters.csv")
+        return 0
 
     # nominal figures and netlists
     folders = run_nominal(corners, arguments.out / "nominal", arguments.cores)
@@ -211,10 +229,6 @@ def main():
                 writer.writerow([corner, seed] + [figures[name] for name in
                                                   ("vref", "taph_ratio", "tapl_ratio", "offset_mv", "burst_offset_mv")])
 
-    # name only the options that change the record
-    options = [f"--samples {arguments.samples}", f"--draws {arguments.draws}", f"--seed {arguments.seed}"]
-    options += [f"--corner {corner}" for corner in arguments.corner or []]
-    command = "python3 scripts/yield.py " + " ".join(options)
     text = report(parameters, arguments.samples, arguments.draws, arguments.seed, command.strip())
     (ROOT / "doc" / "yield.rst").write_text(text)
     for p in parameters:

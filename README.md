@@ -20,6 +20,8 @@ The reference is a subthreshold beta multiplier whose PTAT current is summed in 
 
 The LDO is enabled one stage ahead of the EN pin, and at the falling edge its disable (ENB) waits for the EN pin itself to fall, so the LDO regulates before the load turns on and stays on until the load is off. Until RDY rises, the LDO's pass gate is held at the node, so the IP draws well under a microamp while the node charges from zero.
 
+The user guide, with pin and operating tables, the electrical characteristics over the corners and the main curves, is doc/datasheet.rst.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -81,7 +83,7 @@ VREF comes from the reference testbench (bench/block/reference_vref.sp), the sle
 
 The model bench (`signoff sim signoff/yelgate.toml model --corner tt`) simulates those block testbenches on the configured netlists of the corner, builds the model from their figures, then ramps the whole IP at 0.1 mV/us through Vhigh (bench/model_ramp.sp) and prints the model's Vhigh against the transistors' as `model.vhigh_error_mv`, which the row model_vhigh holds to 10 mV. It exits non-zero when a testbench fails or leaves out a figure. In `signoff sim` runs of the model bench, one corner a run (threshold core extracted, the rest schematic), the error was 2.68 mV at tt, 0.85 mV at ss_cold and 7.48 mV at ff_hot. The model is the higher at each corner. At ff_hot about 5 mV of it is a dip of the node at the enable edge: the LDO is enabled one stage ahead of EN and charges its 10 pF output from the node before EN crosses mid-rail, and the bench reads Vhigh at that crossing (a copy of the ramp deck with VREF and SENSE saved, ff_hot). The model leaves that dip out.
 
-`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws 10,000 parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. The datasheet's Vhigh histogram reads those parameters.
+`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws 10,000 parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. The datasheet's Vhigh histogram reads those parameters. In the record now in doc/yield.rst the untrimmed yield is 99.92% at tt, 99.79% at ss_cold and 99.88% at ff_hot, and the model's Vhigh sigma at tt is 27.3 mV against the 24.7 mV of the 30 transistor samples.
 
 ## Layout of the threshold core
 
