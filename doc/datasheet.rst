@@ -470,11 +470,16 @@ passes about 0.6 V, with EN low, before it returns to ground. Your load on VOUT 
 tolerate this.
 
 After a 200 uA burst at tt the node went on falling once EN had fallen at 1.110 V. It
-reached 0.923 V 40 us after the edge and stayed under 1.0 V for 64 us, because the IP
-drew current after the edge (about 10 to 30 uA by the slope of the node). VOUT took
+reached 0.923 V 40 us after the edge and stayed under 1.0 V for 64 us. VOUT took
 75 us to fall under 10 mV. After a 20 uA burst the node fell to 1.003 V. In both
-records a second burst followed. The cause of this draw has not been traced, and
-these figures come from one corner only.
+records a second burst followed. The current after the edge is the LDO's own. In a
+copy of the cycle deck at tt and 200 uA with a 0 V source in each block's supply,
+the LDO drew 34 uA 0.1 us after the falling EN edge, 17 uA after 10 us and 7.7 uA
+after 60 us, while every other block drew under 0.2 uA. Its pass gate sat near
+0.5 V, so the pass device kept conducting into the VOUT pull-down while the error
+amplifier's tail current decayed. That is about 1.5 nC a burst, which the harvester
+must give back before the next enable. No row of the specification covers it, and it
+has been traced at tt only.
 
 A node held below 1.1 V for long, a node that falls below the disable level because
 the harvester stops, and the regulation of the LDO below a 1.1 V node have not been

@@ -67,6 +67,8 @@ The figures below are from `signoff run signoff/yelgate.toml` in the clean-clone
 
 All 30 thresholds samples complete, and the Vhigh sigma is 24.7 mV against 20 mV. The disable lag is 80 to 89 mV, because wiring from the nets that follow the node (PG, PBIAS) to the core gate NG makes VREF sag as the node falls, which the track order of the reference layout and a 96 fF slew capacitor only partly repair. Both stand in signoff/pending with their attempts in doc/failures.rst. Three rows are met with little margin: the powerup current at ss_cold (0.939 of 1 uA, against 0.692 uA in the CI run of 168c884), the 200 uA burst error at ss_cold (38.5 of 40 mV, against 30.8 mV) and the 200 uA settling at ss_cold (984 of 1000 ns). Both rises came with the new start-up and timer of the reference and the LDO's disable kick. A run of the powerup bench at ss_cold with the reference changes alone gave 0.778 uA, and a copy of the cycle deck with the disable kick alone gave a 32.8 mV burst error, so the rest of each rise has not been traced. The planted no_startup fault is caught by reference_startup.
 
+After a 200 uA burst the LDO goes on drawing current from the node for about 60 us: 34 uA just after the falling EN edge, 17 uA after 10 us and 7.7 uA after 60 us (a copy of the cycle deck at tt with a 0 V source in each block's supply, schematic LDO). Its pass gate stays near 0.5 V while the error amplifier's tail decays, so the pass device conducts into the VOUT pull-down. The node falls to 0.923 V before the harvester turns it round. No row of the specification covers this, and it is not repaired yet.
+
 On the harvester's own slope (2.5 to 3.1 mV/us near Vhigh) EN rises 28.9, 38.9 and 17.7 mV above the static Vhigh at tt, ss_cold and ff_hot (copies of the cycle deck, schematic core), nearly all of it the comparator's sleep bias. A 40 nA sleep tail in place of 20 nA took 16 mV off at ss_cold in a copy of the comparator, which is not built yet.
 
 ## Threshold model
