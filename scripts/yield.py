@@ -8,7 +8,7 @@ doc/yield_parameters.csv.
 
 import argparse
 import csv
-import math
+import dataclasses
 import re
 import subprocess
 import sys
@@ -92,22 +92,25 @@ def corner_parameters(corner, nominal, samples):
 
     sleep = column("offset_mv")
     burst = column("burst_offset_mv")
-    return model.Parameters(
-        corner=corner,
-        vref=nominal["vref"],
-        taph=nominal["taph_ratio"],
-        tapl=nominal["tapl_ratio"],
-        offset_sleep_mv=nominal["offset_sleep_mv"],
-        offset_burst_mv=nominal["offset_burst_mv"],
-        delay_ns=nominal["comparator_delay_ns"],
-        noise_uv=nominal["noise_estimate_uv"],
+    block_names = {"vref": "vref", "taph_ratio": "taph_ratio", "tapl_ratio": "tapl_ratio",
+                   "offset_mv": "offset_sleep_mv", "burst_offset_mv": "offset_burst_mv",
+                   "delay_ns": "comparator_delay_ns", "noise_uv": "noise_estimate_uv"}
+    typical = model_bench.parameters(corner, {block: nominal[printed] for block, printed in block_names.items()})
+    return dataclasses.replace(
+        typical,
         vref_sigma_mv=float(np.std(column("vref"), ddof=1) * 1e3),
-        taph_sigma=float(np.std(column("taph_ratio"), ddof=1) / nominal["taph_ratio"]),
-        tapl_sigma=float(np.std(column("tapl_ratio"), ddof=1) / nominal["tapl_ratio"]),
+        taph_sigma=float(np.std(column("taph_ratio"), ddof=1) / typical.taph),
+        tapl_sigma=float(np.std(column("tapl_ratio"), ddof=1) / typical.tapl),
         offset_sleep_sigma_mv=float(np.std(sleep, ddof=1)),
         offset_burst_sigma_mv=float(np.std(burst, ddof=1)),
         offset_correlation=float(np.corrcoef(sleep, burst)[0, 1]),
     )
+
+
+def table_row(cells, widths):
+    """One row of a grid table and the rule under it."""
+    return ["|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|",
+            "+" + "+".join("-" * width for width in widths) + "+"]
 
 
 def report(parameters, sample_count, draws, seed, command):
@@ -142,9 +145,7 @@ def report(parameters, sample_count, draws, seed, command):
         cells = [p.corner, f"{p.vref:.5f}", f"{p.vref_sigma_mv:.2f}", f"{p.taph:.5f}", f"{p.taph_sigma * 100:.3f}",
                  f"{p.tapl:.5f}", f"{p.tapl_sigma * 100:.3f}", f"{p.offset_sleep_mv:.2f}", f"{p.offset_sleep_sigma_mv:.2f}", f"{p.offset_burst_mv:.2f}",
                  f"{p.offset_burst_sigma_mv:.2f}"]
-        widths = [9, 10, 10, 9, 10, 9, 10, 10, 10, 10, 10]
-        lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
-        lines.append("+" + "+".join("-" * width for width in widths) + "+")
+        lines += table_row(cells, [9, 10, 10, 9, 10, 9, 10, 10, 10, 10, 10])
     lines += [
         "",
         "Thresholds and yield",
@@ -161,9 +162,7 @@ def report(parameters, sample_count, draws, seed, command):
         cells = [p.corner, f"{np.mean(high):.4f}", f"{np.std(high) * 1e3:.1f}", f"{np.mean(low):.4f}",
                  f"{np.std(low) * 1e3:.1f}", f"{model.vhigh_noise(p) * 1e3:.3f}",
                  f"{share * 100:.2f}% ({bottom * 100:.2f} to {top * 100:.2f})"]
-        widths = [9, 11, 13, 11, 13, 16, 25]
-        lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
-        lines.append("+" + "+".join("-" * width for width in widths) + "+")
+        lines += table_row(cells, [9, 11, 13, 11, 13, 16, 25])
     lines += [
         "",
         "The block parameters are in ``doc/yield_parameters.csv``, which the datasheet's",
