@@ -666,3 +666,16 @@ regulated VOUT by about 1.3 mV, the same cycle settles in 882 ns at ss_cold and 
 and 451 ns at tt (cycle bench, extracted reference). The row is met, with 12% margin
 at ss_cold, and the drift that nearly fills the 2% band is still there.
 
+
+Fault build stopped when two faults were built together
+-------------------------------------------------------
+
+With a second planted fault in the reference, signoff built both faulted copies at
+once, and one build stopped in the kit's PCell library with "No such file or
+directory: /tmp/via_stack_code_pre.py" (clean-clone CI of c9399dc). The library
+writes each preprocessed module under a fixed name in the temp folder, loads it and
+deletes it, so two layout scripts that start together delete each other's files.
+
+Fix: layout/kit.py loads the library with a private temp folder. Six layout scripts
+started together then all finished, and the reference and divider GDS are the same as
+before by KLayout's LayoutDiff.

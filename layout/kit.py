@@ -1,7 +1,9 @@
 """Kit access for the layout scripts"""
 
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
@@ -9,7 +11,17 @@ sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python"))
 sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# load the PCells from a private temp folder
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp
+# folder and deletes them, so two layout scripts that start together (the builds of two
+# planted faults) removed each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="yelgate-pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 
 def new_layout(name):
