@@ -90,7 +90,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``signoff run signoff/yelgate.toml`` in the clean-clone CI run
-of commit e74f51d, unless the row names another run. Corners: tt is tt MOS at 27 C.
+of commit 9d06bc6, unless the row names another run. Corners: tt is tt MOS at 27 C.
 ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
 passives and HBT at 70 C. Minimum and maximum are taken over the three corners, and
 where a row says so, over the 30 samples of the fixed-seed mismatch run at tt as well.
@@ -129,7 +129,7 @@ it with the same netlist on a slow ramp.
      - schematic
    * - Vhigh, 0.1 mV/us rise, corners and mismatch samples
      - 1.5425 V
-     - 1.5995 V
+     - 1.5996 V
      - 1.6650 V
      - 1.50 to 1.70 V
      - thresholds
@@ -156,9 +156,9 @@ it with the same netlist on a slow ramp.
      - thresholds
      - schematic
    * - Vhigh drift, highest minus lowest at 0, 27 and 70 C
-     - 0.68 mV
-     - 0.68 mV
-     - 0.99 mV
+     - 0.66 mV
+     - 0.66 mV
+     - 0.88 mV
      - at most 20 mV (stretch)
      - drift
      - schematic
@@ -339,12 +339,11 @@ it with the same netlist on a slow ramp.
      - model
 
 The mismatch extremes of Vhigh, Vlow and the hysteresis, and the Vhigh sigma, are
-from the 30 fixed-seed samples at tt only. The extremes were read from
-``signoff sim signoff/yelgate.toml thresholds --corner tt --samples 30``, which ran
-the circuits of e74f51d and gave the same 24.7 mV sigma as the CI run. In that run
-the Vlow sigma is 20.4 mV, for which the specification sets no limit. The typical LDO
-output is the tt point at 20 uA and a 1.4 V node, from ``signoff sim`` of the ldo
-bench at tt on the same circuits.
+from the 30 fixed-seed samples at tt only, read from each sample's figures in the same
+CI run (Vhigh sigma 24.66 mV). A ``signoff sim`` run of the same 30 samples with the
+earlier 5.6 ms ramp gave the same extremes and a Vlow sigma of 20.4 mV, for which the
+specification sets no limit. The typical LDO output is the tt point at 20 uA and a
+1.4 V node.
 
 Three rows are not met, and stand open with their best figure above:
 
@@ -361,12 +360,9 @@ the 200 uA burst error (38.5 of 40 mV) and the 200 uA settling (984 of 1000 ns).
 Typical curves
 --------------
 
-The PNGs below are written by ``scripts/datasheet.py``. They were made from
-``signoff sim`` runs of single benches, one corner each: the cycle bench at tt, the
-drift and ldo benches at tt, ss_cold and ff_hot, and the 30-sample thresholds run at
-tt, on the testbenches committed with this document and the circuits of e74f51d. Each
-picture names its bench, corner and view. The same script regenerates them from a
-full sign-off run (see the last section).
+The PNGs below are written by ``scripts/datasheet.py`` from the sign-off output of
+the CI run of 9d06bc6 (``make datasheet`` on its build/signoff/yelgate). Each picture
+names its bench, corner and view.
 
 .. figure:: img/cycle.png
 
@@ -383,8 +379,7 @@ falls from 1.629 V to 1.177 V and to 1.110 V respectively.
    the process and passives of each corner (drift bench, schematic).
 
 Vhigh moves by 0.66, 0.84 and 0.88 mV over 0 to 70 C at tt, ss_cold and ff_hot, and
-Vlow by 1.45, 1.39 and 0.63 mV. These runs used the drift bench with its shortened
-ramp, and their Vhigh drift differs from the CI figures in the table by up to 0.11 mV.
+Vlow by 1.45, 1.39 and 0.63 mV.
 
 .. figure:: img/ldo_vout.png
 
@@ -407,12 +402,12 @@ that corner reads up to 115 deg.
    core extracted) beside 10,000 parts drawn from the model with the tt parameters
    of doc/yield_parameters.csv.
 
-The model's Vhigh sigma at tt is 27.3 mV against the 24.7 mV of the transistors. The
+The model's Vhigh sigma at tt is 27.3 mV against the 24.66 mV of the transistors. The
 model adds the VREF and comparator sigmas as if they were independent, and each block
 testbench drives the other block's side from an ideal source, so it reads about 10%
 high. With 30 samples the transistor sigma itself is known to about 13%. The model
-rows come from ``signoff sim signoff/yelgate.toml model`` at each corner (model
-against the whole IP on a slow ramp, threshold core extracted) and from
+rows come from the model bench of the same CI run at each corner (model against the
+whole IP on a slow ramp, threshold core extracted) and from
 ``make yield`` (doc/yield.rst). The yield counts a part good when Vhigh, Vlow and the
 hysteresis are all within their limits. Note that the Vhigh sigma row, at most 20 mV,
 is a separate limit, which the design misses.

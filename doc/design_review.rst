@@ -298,6 +298,13 @@ the sign-off run that the README gives.
    * - ``make sim`` stopped on a fresh clone, because nothing had drawn the core
      - ``sim`` depends on ``layout``
      - ``make sim`` on a fresh clone draws the core and runs the cycle
+   * - CI took 57 minutes (clean clone of e74f51d) against the 30 it aims at
+     - The thresholds and drift benches ramp at 0.1 mV/us only across each
+       threshold's limit window and a margin, and faster between. The drawn blocks'
+       sign-offs run beside the whole-circuit one, and ``make signoff`` prints the
+       time of each
+     - Clean-clone CI of 9d06bc6: 26.6 minutes on 8 cores, with the model bench and
+       a second planted fault added. Vhigh and Vlow moved by at most 0.1 mV
 
 Resistors of the reference
 --------------------------
