@@ -59,7 +59,7 @@ layout-images: layout
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds --png doc/img/layout_$$cell.png || exit 1; done
 
 # datasheet pictures from the last sign-off run
-# Until yelgate.model exists, DATASHEET_FLAGS=--skip-model leaves the Vhigh histogram out.
+# DATASHEET_FLAGS=--skip-model leaves out the Vhigh histogram, which needs doc/yield_parameters.csv.
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_FLAGS) build/signoff/yelgate
 

@@ -26,6 +26,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLED = ("reference", "divider", "comparator")
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+)\s*$", re.IGNORECASE)
 SEED = re.compile(r"\bseed=\d+")
+NOMINAL_VHIGH = 1.60
 
 
 def run_nominal(corners, out, cores):
@@ -156,14 +157,20 @@ def report(parameters, sample_count, draws, seed, command):
         "|         |           | (mV)        |           | (mV)        | (mV, estimate) |                         |",
         "+=========+===========+=============+===========+=============+================+=========================+",
     ]
+    centres = []
     for p in parameters:
         high, low = model.sample(p, draws, seed)
+        centres.append((p.corner, float(np.mean(high)) - NOMINAL_VHIGH))
         share, (bottom, top) = model.yield_fraction(p, draws, seed)
         cells = [p.corner, f"{np.mean(high):.4f}", f"{np.std(high) * 1e3:.1f}", f"{np.mean(low):.4f}",
                  f"{np.std(low) * 1e3:.1f}", f"{model.vhigh_noise(p) * 1e3:.3f}",
                  f"{share * 100:.2f}% ({bottom * 100:.2f} to {top * 100:.2f})"]
         lines += table_row(cells, [9, 11, 13, 11, 13, 16, 25])
+    corner, offset = model.worst(centres, key=lambda item: item[1])
     lines += [
+        "",
+        f"The Vhigh centre farthest from {NOMINAL_VHIGH:.2f} V is at {corner}, "
+        f"{abs(offset) * 1e3:.1f} mV {'high' if offset > 0 else 'low'}.",
         "",
         "The block parameters are in ``doc/yield_parameters.csv``, which the datasheet's",
         "histogram reads.",

@@ -102,15 +102,6 @@ def yield_fraction(p, count, seed):
     return good / count, (interval.low, interval.high)
 
 
-def gaussian_yield(p):
-    """Vhigh yield from the first-order sigma, for comparison with the sampled one."""
-    sigma = vhigh_sigma(p)
-    centre = vhigh(p)
-    if sigma == 0:
-        return float(VHIGH_RANGE[0] <= centre <= VHIGH_RANGE[1])
-    return float(stats.norm.cdf(VHIGH_RANGE[1], centre, sigma) - stats.norm.cdf(VHIGH_RANGE[0], centre, sigma))
-
-
 def worst(values, key):
     """The entry of values whose key is farthest from zero."""
     if not values:
