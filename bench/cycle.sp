@@ -16,7 +16,9 @@ Rfall fsrc vstore {rfall}
 * storage capacitor, 1.1 nF
 Xstore vstore 0 cap_cmim w=856.3u l=856.3u
 
-X1 vstore vout en 0 yelgate
+* supply current of the IP, read outside it
+Vidd vstore vip 0
+X1 vip vout en 0 yelgate
 
 * rated EN load, a load-switch gate
 Cen en 0 5p
@@ -24,7 +26,7 @@ Cen en 0 5p
 * load switched by EN, kept off a dead output
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
-.save v(vstore) v(en) v(vout) v(x1.vref)
+.save v(vstore) v(en) v(vout) v(x1.vref) i(Vidd)
 
 .control
 set wr_singlescale
@@ -34,7 +36,8 @@ option numdgt=7
 * charge and burst
 tran 5n 450u 0 20n
 let vref = v(x1.vref)
-wrdata cycle.dat v(vstore) v(en) v(vout) vref
+let idd = i(Vidd)
+wrdata cycle.dat v(vstore) v(en) v(vout) vref idd
 destroy all
 
 * static Vlow on a slow fall

@@ -64,6 +64,22 @@ XRK REST KICK VSS rhigh w=0.5u l=40u ; about 120 kOhm, kick of some tens of ns
 XCK KICK EN cap_cmim w=5u l=5u ; 37 fF, larger values pull the gate up before the load is off at ss_cold
 XPK GATE KICK VSTORE VSTORE sg13_hv_pmos w=40u l=0.4u ng=4 ; lifts the pass gate 0.4 V in 6 ns at ss_cold
 
+* shutdown after disable
+* XS1 leaves NBIAS floating at its running level, and the tail then decays over some 60 us
+* while the amplifier keeps regulating into XPD. As VOUT falls, XCC also drags the gate
+* down faster than the PRE diode can lift it, so the pass device kept feeding XPD. For a
+* few microseconds after EN falls, while XCT charges from one PBIAS unit, XND empties
+* NBIAS and XPG holds the gate at the node. XP3 then brings NBIAS back to its sleep level.
+XPT HOLD PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=2.5u ; one PBIAS unit, about 10 nA
+XCT HOLD VSS cap_cmim w=6u l=6u ; 54 fF, window near 3 us at tt
+XNT HOLD EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; clears the timer through the burst
+XPW WINDOW HOLD VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ; long inverter, little crowbar on a slow input
+XNW WINDOW HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; long inverter
+XNDE NBIAS ENB DRAIN_D VSS sg13_hv_nmos w=4u l=0.5u ; off through the burst, on the NBIAS side so that DRAIN_D is never left floating
+XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=4u l=0.5u ; empties the 0.4 pF NBIAS net in tens of ns at ss_cold
+XPG2 LIFT HOLD VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u ; holds the gate against the XCC drag as XPD empties VOUT
+XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=4u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node
+
 * slew assist
 * XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than
 * about 50 mV below VREF2, and the gate is then pulled down through XNL.
@@ -94,5 +110,9 @@ Xw_assist_d ASSIST_D VSS cparasitic c=5f
 Xw_assist_s ASSIST_S VSS cparasitic c=5f
 Xw_kick KICK VSS cparasitic c=5f
 Xw_rest REST VSS cparasitic c=5f
+Xw_hold HOLD VSS cparasitic c=5f
+Xw_window WINDOW VSS cparasitic c=5f
+Xw_drain_d DRAIN_D VSS cparasitic c=5f
+Xw_lift LIFT VSS cparasitic c=5f
 
 .ends ldo

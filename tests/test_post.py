@@ -7,9 +7,9 @@ from yelgate import post
 from yelgate.measure import MeasureError
 
 
-def synthetic_cycle(rise=180e-6, fall=190e-6, stop=220e-6, vout_final=0.8, tau=150e-9, vlow=1.2,
-                    extra_rise=None):
-    time = np.linspace(0, stop, 220001)
+def synthetic_cycle(rise=180e-6, fall=190e-6, stop=300e-6, vout_final=0.8, tau=150e-9, vlow=1.2,
+                    extra_rise=None, off_tail=5e-6):
+    time = np.linspace(0, stop, int(round(stop * 1e9)) + 1)
     node = np.interp(time, [0, rise, fall, stop], [0.0, 1.6, vlow, 1.3])
     enable = np.where((time >= rise) & (time < fall), node, 0.0)
     if extra_rise is not None:
@@ -17,7 +17,9 @@ def synthetic_cycle(rise=180e-6, fall=190e-6, stop=220e-6, vout_final=0.8, tau=1
     after = np.clip(time - rise, 0, None)
     vout = np.where((time >= rise) & (time < fall + 20e-9), vout_final * (1 - np.exp(-after / tau)), 0.0)
     vref = np.full_like(time, 0.4)
-    return {"scale": time, "vstore": node, "en": enable, "vout": vout, "vref": vref}
+    after_fall = np.clip(time - fall, 0, None)
+    idd = np.where(time < fall, 200e-6, 0.2e-6 + off_tail * np.exp(-after_fall / 1e-6))
+    return {"scale": time, "vstore": node, "en": enable, "vout": vout, "vref": vref, "idd": idd}
 
 
 def slow_fall(vlow=1.21):
@@ -40,6 +42,45 @@ def test_cycle_known_figures():
     assert figures["vout_peak"] == pytest.approx(0.8, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(150 * np.log(50), rel=0.02)
     assert figures["vout_error_mv"] == pytest.approx(800 * np.exp(-1e-6 / 150e-9), rel=0.05)
+    assert figures["ioff_ua"] == pytest.approx(0.2 + 5 * np.exp(-2), rel=0.01)
+    assert figures["node_fall_mv"] == pytest.approx(0, abs=0.01)
+
+
+def with_dip(record, start, depth, width=10e-6):
+    time = record["scale"]
+    dip = depth * np.clip(1 - np.abs(time - start - width / 2) / (width / 2), 0, None)
+    record["vstore"] = record["vstore"] - dip
+    return record
+
+
+def test_cycle_off_current_two_us_after_the_fall():
+    print("cycle: the off current is read 2 us after the disable edge, not at 1 or 4 us")
+    figures, _ = post.cycle_figures(synthetic_cycle(off_tail=50e-6), slow_fall())
+    assert figures["ioff_ua"] == pytest.approx(0.2 + 50 * np.exp(-2), rel=0.01)
+    assert figures["ioff_ua"] < 0.2 + 50 * np.exp(-1.5)
+    assert figures["ioff_ua"] > 0.2 + 50 * np.exp(-2.5)
+
+
+def test_cycle_node_fall_after_the_disable_edge():
+    print("cycle: a 15 mV dip 20 us after the disable edge is the node fall")
+    rise_after_fall = (1.3 - 1.2) / (300e-6 - 190e-6) * 20e-6
+    record = with_dip(synthetic_cycle(), 205e-6, 0.015 + rise_after_fall)
+    figures, _ = post.cycle_figures(record, slow_fall())
+    assert figures["node_fall_mv"] == pytest.approx(15, abs=0.3)
+
+
+def test_cycle_node_fall_window():
+    print("cycle: dips before the disable edge and past 100 us after it are not read")
+    record = with_dip(synthetic_cycle(), 185e-6, 0.05)
+    record = with_dip(record, 291e-6, 0.3)
+    figures, _ = post.cycle_figures(record, slow_fall())
+    assert figures["node_fall_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_cycle_record_ends_before_the_node_window():
+    print("cycle: a record that ends 60 us after the disable edge fails")
+    with pytest.raises(MeasureError):
+        post.cycle_figures(synthetic_cycle(stop=250e-6), slow_fall())
 
 
 def test_cycle_early_end_shows():
@@ -104,21 +145,26 @@ def test_cycle_peak_window_ends():
 
 
 def test_cycle_files_missing_or_garbled(tmp_path):
-    print("cycle: a cycle file without VOUT, or with a garbled VOUT row, fails")
-    record = synthetic_cycle(stop=215e-6)
+    print("cycle: a cycle file without VOUT or the supply current, or with a garbled VOUT row, fails")
+    record = synthetic_cycle()
     ramp = slow_fall()
     rows = np.column_stack([ramp["scale"], ramp["vstore"], ramp["en"]])
     np.savetxt(tmp_path / "slowfall.dat", rows, header="time v(vstore) v(en)", comments="")
-    rows = np.column_stack([record["scale"], record["vstore"], record["en"], record["vout"], record["vref"]])[::10]
-    np.savetxt(tmp_path / "cycle.dat", rows, header="time v(vstore) v(en) v(vout) vref", comments="")
+    rows = np.column_stack([record["scale"], record["vstore"], record["en"], record["vout"], record["vref"],
+                            record["idd"]])[::10]
+    header = "time v(vstore) v(en) v(vout) vref idd"
+    np.savetxt(tmp_path / "cycle.dat", rows, header=header, comments="")
     figures, problem = post.run("cycle", str(tmp_path))
     assert problem is None and figures["venable"] == pytest.approx(1.6, abs=2e-3)
-    np.savetxt(tmp_path / "cycle.dat", rows[:, [0, 1, 2, 4]], header="time v(vstore) v(en) vref", comments="")
+    np.savetxt(tmp_path / "cycle.dat", rows[:, [0, 1, 2, 4, 5]], header="time v(vstore) v(en) vref idd", comments="")
     with pytest.raises(MeasureError):
         post.run("cycle", str(tmp_path))
-    np.savetxt(tmp_path / "cycle.dat", rows, header="time v(vstore) v(en) v(vout) vref", comments="")
+    np.savetxt(tmp_path / "cycle.dat", rows[:, :5], header="time v(vstore) v(en) v(vout) vref", comments="")
+    with pytest.raises(MeasureError):
+        post.run("cycle", str(tmp_path))
+    np.savetxt(tmp_path / "cycle.dat", rows, header=header, comments="")
     text = (tmp_path / "cycle.dat").read_text().splitlines()
-    text[5000] = text[5000].rsplit(" ", 2)[0] + " 0.8x 0.4"
+    text[5000] = text[5000].rsplit(" ", 3)[0] + " 0.8x 0.4 1e-6"
     (tmp_path / "cycle.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError):
         post.run("cycle", str(tmp_path))

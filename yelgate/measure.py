@@ -134,6 +134,11 @@ def peak_value(time, values, start, stop):
     return float(_window(time, values, start, stop).max())
 
 
+def lowest_value(time, values, start, stop):
+    """Lowest value between start and stop, with both ends interpolated."""
+    return float(_window(time, values, start, stop).min())
+
+
 def settling_time(time, values, start, stop, final, tolerance):
     """Time from start until values stay within tolerance times final up to stop.
 

@@ -7,8 +7,8 @@ Run by signoff after a deck, from the project root, as
 import os
 import sys
 
-from yelgate.measure import (MeasureError, logic_edges, peak_value, read_wrdata, settling_time, value_at,
-                             worst_deviation)
+from yelgate.measure import (MeasureError, logic_edges, lowest_value, peak_value, read_wrdata, settling_time,
+                             value_at, worst_deviation)
 
 VOUT_TARGET_V = 0.800
 SETTLE_TOLERANCE = 0.02
@@ -18,6 +18,8 @@ FINAL_BEFORE_FALL_S = 50e-9
 EARLY_NODE_V = 1.45
 BEFORE_ENABLE_S = 100e-9
 PEAK_AFTER_FALL_S = 1e-6
+OFF_CURRENT_AFTER_S = 2e-6
+NODE_FALL_WINDOW_S = 100e-6
 DRIFT_TEMPERATURES_C = (0, 27, 70)
 
 
@@ -55,7 +57,8 @@ def threshold_levels(record):
 def cycle_figures(record, slow_fall):
     """Figures of one charge-and-burst cycle, with the static Vlow of a slow fall."""
     time = record["scale"]
-    node, enable, vout, vref = record["vstore"], record["en"], record["vout"], record["vref"]
+    node, enable, vout, vref, idd = (record["vstore"], record["en"], record["vout"], record["vref"],
+                                     record["idd"])
     edges = logic_edges(time, enable, node)
     rises, falls = _split(edges)
     figures = {}
@@ -95,6 +98,13 @@ def cycle_figures(record, slow_fall):
     _, static_vlow = threshold_levels(slow_fall)
     figures["vlow_static"] = static_vlow
     figures["lag_mv"] = 1e3 * (static_vlow - figures["vdisable"])
+
+    # IP current and node fall once the LDO and the load are off
+    if fall + NODE_FALL_WINDOW_S > time[-1]:
+        raise MeasureError("the record ends before 100 us after the disable edge")
+    figures["ioff_ua"] = 1e6 * value_at(time, idd, fall + OFF_CURRENT_AFTER_S)
+    lowest = lowest_value(time, node, fall, fall + NODE_FALL_WINDOW_S)
+    figures["node_fall_mv"] = 1e3 * (figures["vdisable"] - lowest)
     return figures, None
 
 
@@ -145,7 +155,7 @@ def _load(directory, name, vectors):
 def run(bench, directory):
     """Figures of one bench as (figures, problem)."""
     if bench == "cycle":
-        record = _load(directory, "cycle.dat", ["vstore", "en", "vout", "vref"])
+        record = _load(directory, "cycle.dat", ["vstore", "en", "vout", "vref", "idd"])
         slow_fall = _load(directory, "slowfall.dat", ["vstore", "en"])
         return cycle_figures(record, slow_fall)
     if bench == "thresholds":

@@ -24,7 +24,8 @@ Rin insrc in 1k
 
 * enable buffer for the EN and ENB edges, RDY held at the node
 Xbuf vstore in vstore en enb 0 enable_buffer
-X1 vstore vref2 pbias vstore en enb vout vout 0 ldo
+Vsense vstore vldo 0
+X1 vldo vref2 pbias vstore en enb vout vout 0 ldo
 
 * rated EN load and wire loads as at the top level
 Cen en 0 5p
@@ -38,10 +39,10 @@ Xw_vout vout 0 cparasitic c=20f
 * load switched by EN
 Bload vout 0 I = {iload} * 0.5 * (1 + tanh((v(en) - 0.5 * v(vstore)) / 0.03)) * tanh(max(v(vout), 0) / 0.05)
 
-.save v(vstore) v(en) v(enb) v(vout) v(x1.gate)
+.save v(vstore) v(en) v(enb) v(vout) v(x1.gate) v(x1.nbias) i(Vsense)
 
 .control
-tran 0.1n 2.2u 0 1n
+tran 0.1n 13u 0 1n
 
 * take the regulated output before the edge
 meas tran vout_before find v(vout) at=0.99u
@@ -69,6 +70,18 @@ let dip_mv = (vout_before - vout_low) * 1e3
 * pass gate 20 ns after the EN edge
 meas tran gate_20ns find v(x1.gate) at=$&t20
 
+* LDO supply current after the EN edge
+let t1u = ten_f + 1u
+let t2u = ten_f + 2u
+let t10u = ten_f + 10u
+meas tran i_1us find i(Vsense) at=$&t1u
+meas tran i_2us find i(Vsense) at=$&t2u
+meas tran i_10us find i(Vsense) at=$&t10u
+meas tran nbias_20ns find v(x1.nbias) at=$&t20
+let ioff_1us_ua = i_1us * 1e6
+let ioff_2us_ua = i_2us * 1e6
+let ioff_10us_ua = i_10us * 1e6
+
 echo "vnode = $&vnode"
 echo "vout_before = $&vout_before"
 echo "vout_peak = $&vout_peak"
@@ -77,5 +90,9 @@ echo "peak_ns = $&peak_ns"
 echo "dip_mv = $&dip_mv"
 echo "enb_lag_ns = $&enb_lag_ns"
 echo "gate_20ns = $&gate_20ns"
+echo "nbias_20ns = $&nbias_20ns"
+echo "ioff_1us_ua = $&ioff_1us_ua"
+echo "ioff_2us_ua = $&ioff_2us_ua"
+echo "ioff_10us_ua = $&ioff_10us_ua"
 .endc
 .end
