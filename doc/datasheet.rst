@@ -92,16 +92,15 @@ Electrical characteristics
 The figures come from ``signoff run signoff/yelgate.toml`` in the clean-clone CI run
 of commit 9d06bc6, unless the row names another run. Corners: tt is tt MOS at 27 C.
 ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
-passives and HBT at 70 C. Minimum and maximum are taken over the three corners, and
-where a row says so, over the 30 samples of the fixed-seed mismatch run at tt as well.
-Typical is tt.
+passives and HBT at 70 C. Minimum and maximum are taken over the three corners only,
+and typical is tt. The spread from mismatch is given as a sigma in the next section.
 
 Every figure in the table is simulated on a netlist in which the reference, the
 divider and the comparator's input pair are extracted (C only), while the rest of the
 comparator, the enable buffer, the LDO and the top-level wires are schematic with
 estimated wire loads. The sign-off labels such a figure schematic, and so does the
-View column. Only the last two rows come from the model, and the model row compares
-it with the same netlist on a slow ramp.
+View column. Only the last row comes from the model, and it compares the model with
+the same netlist on a slow ramp.
 
 .. list-table::
    :header-rows: 1
@@ -127,32 +126,25 @@ it with the same netlist on a slow ramp.
      - at most 300 nA (stretch, tt)
      - sleep
      - schematic
-   * - Vhigh, 0.1 mV/us rise, corners and mismatch samples
-     - 1.5425 V
+   * - Vhigh, 0.1 mV/us rise
+     - 1.5983 V
      - 1.5996 V
-     - 1.6650 V
+     - 1.6074 V
      - 1.50 to 1.70 V
      - thresholds
      - schematic
-   * - Vlow, 0.1 mV/us fall, corners and mismatch samples
-     - 1.1445 V
+   * - Vlow, 0.1 mV/us fall
+     - 1.1947 V
      - 1.1964 V
-     - 1.2471 V
+     - 1.2029 V
      - 1.13 to 1.27 V
      - thresholds
      - schematic
-   * - Hysteresis, Vhigh minus Vlow, corners and mismatch samples
-     - 0.380 V
+   * - Hysteresis, Vhigh minus Vlow
      - 0.403 V
-     - 0.418 V
+     - 0.403 V
+     - 0.405 V
      - at least 0.32 V
-     - thresholds
-     - schematic
-   * - Vhigh sigma, 30 fixed-seed samples at tt
-     -
-     - 24.7 mV
-     -
-     - at most 20 mV, **missed**
      - thresholds
      - schematic
    * - Vhigh drift, highest minus lowest at 0, 27 and 70 C
@@ -330,25 +322,15 @@ it with the same netlist on a slow ramp.
      - at most 10 mV
      - model
      - model and schematic
-   * - Untrimmed threshold yield, 10,000 parts a corner
-     - 99.79%
-     - 99.92%
-     - 99.88% (ff_hot)
-     -
-     - make yield
-     - model
 
-The mismatch extremes of Vhigh, Vlow and the hysteresis, and the Vhigh sigma, are
-from the 30 fixed-seed samples at tt only, read from each sample's figures in the same
-CI run (Vhigh sigma 24.66 mV). A ``signoff sim`` run of the same 30 samples with the
-earlier 5.6 ms ramp gave the same extremes and a Vlow sigma of 20.4 mV, for which the
-specification sets no limit. The typical LDO output is the tt point at 20 uA and a
-1.4 V node.
+The typical LDO output is the tt point at 20 uA and a 1.4 V node.
 
-Three rows are not met, and stand open with their best figure above:
+Three rows are not met, and stand open with their best figure above or, for the Vhigh
+sigma, in the next section:
 
-* The Vhigh sigma is 24.7 mV against 20 mV. VREF carries about 6 mV of sigma (24 mV
-  at the node) and the comparator about 3.3 mV (13 mV at the node).
+* The Vhigh sigma is 24.7 mV against 20 mV. In the block sigmas of the yield record,
+  VREF carries about 6 mV of sigma (24 mV at the node) and the comparator about 3.3 mV
+  (13 mV at the node).
 * The disable lag at 200 uA is 80.3 mV at best against 30 mV, because VREF sags while
   the node falls at 180 mV/us.
 * The VREF2 shift at an EN edge is 2.21 mV at best against its 2 mV stretch goal, and
@@ -356,6 +338,91 @@ Three rows are not met, and stand open with their best figure above:
 
 Three met rows have little margin at ss_cold: the power-up current (0.939 of 1 uA),
 the 200 uA burst error (38.5 of 40 mV) and the 200 uA settling (984 of 1000 ns).
+
+Mismatch and yield
+------------------
+
+Mismatch spreads the thresholds of one part from the next. The table gives that
+spread at tt as a sigma and as the range of the mean plus and minus three sigma,
+outside which about 0.3% of parts fall for a normal spread. The corner figures above
+are those of a part without mismatch.
+
+The transistor figures come from the 30 fixed-seed mismatch samples of the
+thresholds bench at tt in the CI run of 9d06bc6 (threshold core extracted, labelled
+schematic). A sigma from 30 samples is itself known only to within 0.796 to 1.344
+times its value (95%, chi-square with 29 degrees of freedom), which the table gives
+as an interval. The model figures come from the million parts a corner of
+doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Mean
+     - Sigma
+     - Mean plus and minus 3 sigma
+     - Limit
+     - Source
+   * - Vhigh, transistors
+     - 1.5951 V
+     - 24.7 mV (95% interval 19.6 to 33.2 mV)
+     - 1.521 to 1.669 V
+     - sigma at most 20 mV, **missed**
+     - thresholds bench, schematic
+   * - Vhigh, model
+     - 1.6023 V
+     - 27.0 mV
+     - 1.521 to 1.683 V
+     - 1.50 to 1.70 V
+     - yield record, model
+   * - Vlow, model
+     - 1.1982 V
+     - 20.7 mV
+     - 1.136 to 1.260 V
+     - 1.13 to 1.27 V
+     - yield record, model
+   * - Hysteresis, model
+     - 0.404 V
+     - 10.2 mV
+     - 0.374 to 0.435 V
+     - at least 0.32 V
+     - yield record, model
+
+The transistors' mean is printed on the Vhigh histogram below, whose 30 samples give
+the same 24.7 mV sigma as the CI run. The CI run gives no Vlow sigma. A
+``signoff sim`` run of the same 30 samples on the circuits of e74f51d, with the
+thresholds bench's earlier 5.6 ms ramp, gave a Vlow sigma of 20.4 mV, for which the
+specification sets no limit. The model's hysteresis sigma is small beside those of
+the thresholds, because VREF is shared by both thresholds and the two comparator
+offsets of a part are strongly correlated (0.99 in the 30 block samples at each
+corner).
+
+The untrimmed yield counts a part good when Vhigh, Vlow and the hysteresis are all
+within their limits. It is given for each corner with the range that follows from
+the block sigmas: the yield with every block sigma at 0.796 and at 1.344 times its
+30-sample value. That range is far wider than the randomness of the million draws,
+whose 95% interval is under 0.01% wide. All the yield figures come from the model, on
+block parameters whose circuits, testbenches and layouts are those of 9d06bc6 (the
+record doc/yield.rst, ``python3 scripts/yield.py --report-only``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed yield
+     - Range, block sigmas at 0.796 to 1.344 times
+   * - tt
+     - 99.914%
+     - 99.998% to 98.641%
+   * - ss_cold
+     - 99.835%
+     - 99.993% to 98.201%
+   * - ff_hot
+     - 99.858%
+     - 99.991% to 98.415%
+
+Note that the Vhigh sigma row, at most 20 mV, is a separate limit from the yield, and
+the design misses it.
 
 Typical curves
 --------------
@@ -402,15 +469,12 @@ that corner reads up to 115 deg.
    core extracted) beside 10,000 parts drawn from the model with the tt parameters
    of doc/yield_parameters.csv.
 
-The model's Vhigh sigma at tt is 27.3 mV against the 24.66 mV of the transistors. The
-model adds the VREF and comparator sigmas as if they were independent, and each block
-testbench drives the other block's side from an ideal source, so it reads about 10%
-high. With 30 samples the transistor sigma itself is known to about 13%. The model
-rows come from the model bench of the same CI run at each corner (model against the
-whole IP on a slow ramp, threshold core extracted) and from
-``make yield`` (doc/yield.rst). The yield counts a part good when Vhigh, Vlow and the
-hysteresis are all within their limits. Note that the Vhigh sigma row, at most 20 mV,
-is a separate limit, which the design misses.
+The model's Vhigh sigma at tt is 27.3 mV in the 10,000 parts of the histogram (27.0 mV
+in the million parts of the yield record) against the 24.66 mV of the transistors.
+That difference is within sampling, because the 95% interval of a sigma of 24.66 mV
+from 30 samples runs from 19.6 to 33.2 mV. The model row of the table comes from the
+model bench of the same CI run at each corner (model against the whole IP on a slow
+ramp, threshold core extracted).
 
 Application notes
 -----------------
