@@ -1,6 +1,7 @@
 """Tests of the datasheet script's readers."""
 
 import importlib.util
+import re
 import sys
 import types
 from pathlib import Path
@@ -166,3 +167,14 @@ def test_main_fails_on_empty_folder(tmp_path, monkeypatch, capsys):
     assert datasheet.main([str(tmp_path / "run"), "--skip-model"]) == 1
     assert "no cycle run" in capsys.readouterr().err
     assert not (tmp_path / "img").exists()
+
+
+def test_yield_table_follows_the_record():
+    print("datasheet: the yield of each corner and its range are those of doc/yield.rst")
+    root = SCRIPT.parent.parent
+    record = (root / "doc" / "yield.rst").read_text()
+    sheet = (root / "doc" / "datasheet.rst").read_text()
+    rows = re.findall(r"^\| (\w+) +\| ([\d.]+%) +\| [^|]+\| ([\d.]+%) +\| ([\d.]+%) +\|$", record, re.MULTILINE)
+    assert [row[0] for row in rows] == list(datasheet.CORNERS)
+    for corner, share, tight, loose in rows:
+        assert f"   * - {corner}\n     - {share}\n     - {tight} to {loose}\n" in sheet, corner
