@@ -679,3 +679,80 @@ deletes it, so two layout scripts that start together delete each other's files.
 Fix: layout/kit.py loads the library with a private temp folder. Six layout scripts
 started together then all finished, and the reference and divider GDS are the same as
 before by KLayout's LayoutDiff.
+
+Thin margins at ss_cold after the start-up and disable-kick changes
+-------------------------------------------------------------------
+
+In the clean-clone CI run of 9d06bc6 (threshold core extracted, the rest schematic)
+three rows were met with little margin at ss_cold. The powerup current read 0.939 uA
+against its 1 uA limit, where the CI run of 168c884 gave 0.692 uA. The 200 uA burst
+error read 38.5 mV against 40 mV, where 168c884 gave 30.8 mV. The 200 uA settling read
+984 ns against 1000 ns.
+
+Cause: both rises came with the new start-up and timer of the reference and the LDO's
+disable kick. A run of the powerup bench at ss_cold with the reference changes alone
+gave 0.778 uA, and a copy of the cycle deck with the disable kick alone gave a burst
+error of 32.8 mV. The rest of each rise has not been traced.
+
+Status: not repaired.
+
+Node dip at the enable edge in the model bench
+----------------------------------------------
+
+In the CI run of 9d06bc6 (threshold core extracted, the rest schematic) the model's
+Vhigh differed from the transistors' by 7.48 mV at ff_hot, against 2.68 mV at tt and
+0.85 mV at ss_cold.
+
+Cause: at ff_hot about 5 mV of the difference is a dip of the node at the enable edge.
+The LDO is enabled one stage ahead of EN and charges its 10 pF output from the node
+before EN crosses mid-rail, and the model bench reads the transistors' Vhigh at that
+crossing (a copy of the ramp deck with VREF and SENSE saved, ff_hot).
+
+Status: not repaired. The model leaves the dip out.
+
+EN rises above the static Vhigh on the harvester's slope
+--------------------------------------------------------
+
+On the harvester's own slope (2.5 to 3.1 mV/us near Vhigh) EN rose 28.9, 38.9 and
+17.7 mV above the static Vhigh at tt, ss_cold and ff_hot (copies of the cycle deck,
+schematic core).
+
+Cause: nearly all of it comes from the comparator's sleep bias. A 40 nA sleep tail in
+place of 20 nA took 16 mV off at ss_cold in a copy of the comparator.
+
+Status: not repaired. The larger sleep tail is not built.
+
+Planted VREF leg fault and the end of the thresholds ramp
+---------------------------------------------------------
+
+The vref_leg_resistor fault makes XRb, the VREF leg's summing resistor to ground,
+4939 um long in place of 4339 um in both the reference's schematic and its layout, so
+the resistor is 14% high and VREF is 8% high. In the block_reference bench on the
+extracted reference, VREF rose from 0.4000, 0.3985 and 0.4034 V to 0.4325, 0.4311 and
+0.4361 V at tt, ss_cold and ff_hot. The thresholds bench on the patched, extracted
+threshold core gave a Vhigh of 1.7305, 1.7295 and 1.7381 V at tt, ss_cold and ff_hot,
+and Vlow left its range as well. Those runs used a ramp that stopped at 1.75 V.
+
+Cause: the fault is caught only while the ramp carries the node past the faulted
+Vhigh. A ramp that ended under it would leave EN low, and the bench would then report
+no figure instead of catching the fault.
+
+Fix: the thresholds bench runs its 0.1 mV/us part up to 1.72 V and goes on at 1 mV/us
+to 1.80 V, so a Vhigh of 1.73 V still gives an edge. On that ramp the fault gives a
+Vhigh of 1.7504 V at ff_hot (``signoff sim`` of the thresholds bench on the patched
+copy, extracted threshold core), which the vhigh row fails. In the CI run of 9d06bc6
+the sign-off's faults check caught both planted faults of signoff/yelgate.toml. A slip
+that lifted Vhigh past 1.80 V would still leave EN low on the whole ramp.
+
+CI run time
+-----------
+
+The clean-clone CI run of e74f51d took 57 minutes, against the 30 minutes it aims at.
+
+Fix: the thresholds and drift benches ramp at 0.1 mV/us only across each threshold's
+limit window, so every threshold inside its limits is still crossed at the same slope.
+The thresholds ramp now takes 4.08 ms of simulated time, against 5.6 ms before. The
+drawn blocks' sign-offs (14 to 21 s each) run beside the whole-circuit one. The
+clean-clone CI run of 9d06bc6 took 26.6 minutes on 8 cores, of which the
+whole-circuit sign-off took 26.1 minutes, with the model bench and a second planted
+fault added. How much of the drop each change gave was not measured.
