@@ -90,7 +90,7 @@ VREF comes from the reference testbench (bench/block/reference_vref.sp), the sle
 
 The model bench (`signoff sim signoff/yelgate.toml model --corner tt`) simulates those block testbenches on the configured netlists of the corner, builds the model from their figures, then ramps the whole IP at 0.1 mV/us through Vhigh (bench/model_ramp.sp) and prints the model's Vhigh against the transistors' as `model.vhigh_error_mv`, which the row model_vhigh holds to 10 mV. It exits non-zero when a testbench fails or leaves out a figure. The results table gives the error in the CI run of 9d06bc6.
 
-`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws 10,000 parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. The datasheet's Vhigh histogram reads those parameters. In the record now in doc/yield.rst the untrimmed yield is 99.92% at tt, 99.79% at ss_cold and 99.88% at ff_hot, and the model's Vhigh sigma at tt is 27.3 mV against the 24.7 mV of the 30 transistor samples.
+`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws a million parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. Because a sigma from 30 samples is itself uncertain, the record also gives the yield with every block sigma at 0.796 and 1.344 times its value, the ends of its 95% chi-square interval. The datasheet's Vhigh histogram reads those parameters. In the record now in doc/yield.rst, whose parameters come from the circuits of 9d06bc6, the model's untrimmed yield is 99.914% at tt, 99.835% at ss_cold and 99.858% at ff_hot.
 
 ## Layout of the threshold core
 
