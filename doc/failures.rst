@@ -756,3 +756,50 @@ drawn blocks' sign-offs (14 to 21 s each) run beside the whole-circuit one. The
 clean-clone CI run of 9d06bc6 took 26.6 minutes on 8 cores, of which the
 whole-circuit sign-off took 26.1 minutes, with the model bench and a second planted
 fault added. How much of the drop each change gave was not measured.
+
+LDO kept running after the disable edge
+---------------------------------------
+
+After a 200 uA burst the LDO went on drawing current from the node for about 60 us.
+It drew 34 uA just after the falling EN edge, 17 uA after 10 us and 7.7 uA after
+60 us (a copy of the cycle deck at tt with a 0 V source in each block's supply,
+schematic LDO). Its pass gate stayed near 0.5 V while the error amplifier's tail
+decayed, so the pass device conducted into the VOUT pull-down. The node fell to
+0.923 V before the harvester turned it round.
+
+The figures below are from ``signoff sim signoff/yelgate.toml block_ldo_stop`` on the
+schematic LDO, at the corner and node level named, and from copies of that deck.
+
+Cause: when XS1 opens, NBIAS floats and the amplifier's tail decays over about 60 us,
+while the amplifier goes on regulating VOUT against the XPD pull-down through the pass
+device. At a 1.15 V node (tt), once the tail was gone, XCC still dragged the pass gate
+down as XPD emptied VOUT, faster than the PRE diode could lift it. The gate sat at
+0.56 V against PRE at 0.76 V, and the pass device fed 30 uA into XPD 2 us after the
+edge.
+
+Attempts:
+
+1. A pulse from the rising ENB edge through a 54 fF cap_cmim and a 0.8 MOhm rhigh onto
+   a 4/0.5 um NMOS that empties NBIAS. At a 1.4 V node (tt) the LDO drew 0.16 uA 2 us
+   after the edge (0.56 uA before). At a 1.15 V node (tt) NBIAS fell only to 0.18 V
+   and the LDO drew 30.4 uA, and at a 1.1 V node (ss_cold) NBIAS stayed at 0.57 V and
+   the LDO drew 23.5 uA at 2 and 10 us. The pulse peaks at a fraction of the node,
+   which is under the NMOS threshold at ss_cold, and the XCC drag still held the gate
+   down.
+2. A shutdown window. One PBIAS unit charges a 54 fF cap_cmim (HOLD), which EN clears
+   through the burst. While HOLD is low after the edge, a long inverter turns on an
+   NMOS that empties NBIAS (in series with an ENB switch), and two PMOS in series
+   (gated by HOLD and EN) hold the pass gate at the node. Emptying NBIAS alone still
+   left 22.6 uA at 2 us at ss_cold and 1.1 V, so the gate hold is needed. With the
+   switches first ordered so that their middle nodes floated in the burst, the
+   operating point failed at ss_cold and 1.1 V. Gmin and source stepping failed, and
+   the transient operating point left VOUT at 0.14 V. Putting the ENB switch on the
+   NBIAS side and the EN switch on the gate side fixed it. The LDO then drew 0.015 to
+   0.018 uA 2 us after the edge at tt, ss_cold and ff_hot and node levels of 1.1 to
+   1.8 V, and the VOUT rise at the edge stayed at 24 to 27 mV at 1.1 to 1.2 V as
+   before.
+3. In the whole cycle (cycle bench, ss_cold), the window also opened while the node
+   charged from zero, because HOLD starts low, so NBIAS lost its sleep level before
+   the first burst. The 200 uA burst error rose from 38.5 to 63.0 mV, and the settling
+   from 882 to 1358 ns (20 uA) and from 984 to 1064 ns (200 uA). A PMOS that holds
+   HOLD at the node until RDY rises keeps the window shut at power-up.
