@@ -61,7 +61,7 @@ Fix: ``selft=0`` on the npn13G2 (a few nanowatts cannot heat it) and a 1 us
 maximum step in every long bench.
 
 Bias lost while the node charges
--------------------------------
+--------------------------------
 
 In the cycle bench the node rises at 3 to 8 mV/us from the harvester. PBIAS had
 about 8 pF to the node (two 1.9 pF decoupling capacitors and the gates of the LDO
@@ -565,14 +565,14 @@ are separated from the nets that follow the node by VSS or static nets, which br
 the NG coupling to about 17 fF (PG 8.7 fF, PBIAS 8.2 fF, mostly inside the device
 rows). XCs was resized on the extracted layout, by the cycle at tt:
 
-=========  ==================================  ==================================
-XCs        20 uA: VREF sag, VOUT error, settle  200 uA: VREF sag, VOUT error
-=========  ==================================  ==================================
-45 fF      35.0 mV, 46.2 mV                     46.1 mV, 58.5 mV
-70 fF      21.9 mV, 24.2 mV                     36.7 mV, 44.8 mV
-96 fF      8.3 mV, 11.0 mV, 414 ns              26.5 mV, 31.1 mV, 472 ns
-122 fF     -2.8 mV, 15.1 mV, 5646 ns            18.3 mV, 27.1 mV, 489 ns
-=========  ==================================  ==================================
+=========  ===================================  ==================================
+XCs        20 uA: VREF sag, VOUT error, settle   200 uA: VREF sag, VOUT error
+=========  ===================================  ==================================
+45 fF      35.0 mV, 46.2 mV                      46.1 mV, 58.5 mV
+70 fF      21.9 mV, 24.2 mV                      36.7 mV, 44.8 mV
+96 fF      8.3 mV, 11.0 mV, 414 ns               26.5 mV, 31.1 mV, 472 ns
+122 fF     -2.8 mV, 15.1 mV, 5646 ns             18.3 mV, 27.1 mV, 489 ns
+=========  ===================================  ==================================
 
 With 96 fF the burst error is 30.8 and 34.1 mV at 200 uA at ss_cold and ff_hot. Two
 rows still miss on the extracted core (signoff/pending): the disable lag, because
