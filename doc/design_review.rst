@@ -306,6 +306,52 @@ the sign-off run that the README gives.
      - Clean-clone CI of 9d06bc6: 26.6 minutes on 8 cores, with the model bench and
        a second planted fault added. Vhigh and Vlow moved by at most 0.1 mV
 
+Review of commit bdb3eba
+------------------------
+
+A review of commit bdb3eba found four faults. Figures are from the schematic LDO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - B1
+     - The LDO keeps running after the falling EN edge. At tt and 200 uA it draws
+       34.3 uA 0.1 us after the edge, 17.4 uA after 10 us and 7.4 uA after 60 us,
+       and the node falls to 0.923 V
+     - Drains the node after every burst
+     - A shutdown window after the falling edge, in which NBIAS is emptied and the
+       pass gate is held at the node (doc/failures.rst)
+     - The cycle rows off_current and node_fall_after_disable, and
+       bench/block/ldo_stop.sp. block_ldo_stop: 0.015 to 0.018 uA 2 us after the
+       edge at tt, ss_cold and ff_hot and node levels of 1.1 to 1.8 V
+   * - B2
+     - The model takes VREF at the corner supply (1.1, 1.4 or 1.8 V) instead of at
+       the node level where each threshold trips, so a model with its comparator
+       term dropped or its sign flipped also met the 10 mV row
+     - Row passes for the wrong reason
+     - VREF taken at the Vhigh and Vlow node levels, the comparator testbench biased
+       from the reference's own PBIAS, and the residual at the tap printed
+     - The model bench
+   * - B3
+     - The planted fault could not move the model, because bench/model_ramp.sp
+       stopped at 1.68 V and the model bench stopped with "EN never rose on the
+       ramp"
+     - Fault not caught
+     - The ramp runs to 1.80 V, and the new row model_vhigh_level (1.50 to 1.70 V)
+       has the fault entry vref_leg_resistor_model aimed at it
+     - The sign-off's faults check
+   * - B4
+     - The yield interval covers only the randomness of the draws
+     - Yield reads as better known than it is
+     - The yield is given at both chi-square 95% bounds of a 30-sample sigma (0.796
+       and 1.344 times each block sigma), with 10^6 draws a corner
+     - doc/yield.rst
+
 Resistors of the reference
 --------------------------
 
