@@ -68,17 +68,22 @@ XPK GATE KICK VSTORE VSTORE sg13_hv_pmos w=40u l=0.4u ng=4 ; lifts the pass gate
 * XS1 leaves NBIAS floating at its running level, and the tail then decays over some 60 us
 * while the amplifier keeps regulating into XPD. As VOUT falls, XCC also drags the gate
 * down faster than the PRE diode can lift it, so the pass device kept feeding XPD. For a
-* few microseconds after EN falls, while XCT charges from one PBIAS unit, XND empties
-* NBIAS and XPG holds the gate at the node. XP3 then brings NBIAS back to its sleep level.
+* few microseconds after EN falls, while one PBIAS unit brings HOLD back up to the node,
+* XND empties NBIAS and XPG2 holds the gate at the node. XP3 then restores NBIAS.
 XPT HOLD PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=2.5u ; one PBIAS unit, about 10 nA
-XCT HOLD VSS cap_cmim w=6u l=6u ; 54 fF, window near 3 us at tt
-XNT HOLD EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; clears the timer through the burst
+XCT VSTORE HOLD cap_cmim w=6u l=6u ; 54 fF, window near 3 us at tt, to the node so that HOLD rises with it at power-up
+XNT HOLD EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; clears HOLD through the burst
+XPH HOLD RDY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ; holds the window shut until the reference is ready
 XPW WINDOW HOLD VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ; long inverter, little crowbar on a slow input
 XNW WINDOW HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; long inverter
-XNDE NBIAS ENB DRAIN_D VSS sg13_hv_nmos w=4u l=0.5u ; off through the burst, on the NBIAS side so that DRAIN_D is never left floating
-XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=4u l=0.5u ; empties the 0.4 pF NBIAS net in tens of ns at ss_cold
+
+* Each series pair shares its middle diffusion, so DRAIN_D and LIFT carry no wire.
+* Keep the ENB switch on the NBIAS side and small, because in sleep it adds its
+* capacitance to NBIAS, which XP3 charges at 0.1 nA before the first burst.
+XNDE NBIAS ENB DRAIN_D VSS sg13_hv_nmos w=0.5u l=0.5u ; off through the burst
+XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=0.5u l=1u ; empties NBIAS within about 0.3 us at ss_cold, little leakage at ff_hot
 XPG2 LIFT HOLD VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u ; holds the gate against the XCC drag as XPD empties VOUT
-XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=4u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node
+XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=4u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node and the operating point converges
 
 * slew assist
 * XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than
@@ -112,7 +117,5 @@ Xw_kick KICK VSS cparasitic c=5f
 Xw_rest REST VSS cparasitic c=5f
 Xw_hold HOLD VSS cparasitic c=5f
 Xw_window WINDOW VSS cparasitic c=5f
-Xw_drain_d DRAIN_D VSS cparasitic c=5f
-Xw_lift LIFT VSS cparasitic c=5f
 
 .ends ldo
