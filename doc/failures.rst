@@ -802,4 +802,32 @@ Attempts:
    charged from zero, because HOLD starts low, so NBIAS lost its sleep level before
    the first burst. The 200 uA burst error rose from 38.5 to 63.0 mV, and the settling
    from 882 to 1358 ns (20 uA) and from 984 to 1064 ns (200 uA). A PMOS that holds
-   HOLD at the node until RDY rises keeps the window shut at power-up.
+   HOLD at the node until RDY rises brought the burst error back to 38.1 mV, but the
+   settling still read 1254 ns (20 uA) and 1016 ns (200 uA).
+4. Copies of the ss_cold cycle deck then split the rest. Without the NBIAS switches the
+   200 uA settling was 982 ns. NBIAS still lagged before the first burst (7.8 against
+   19.2 mV 60 us into the charge), because HOLD stayed low until the node passed a
+   PMOS threshold and RDY could act. With XCT taken to the node instead of ground,
+   HOLD rises with the node from zero, and the settling read 891 and 993 ns. A
+   0.5/0.5 um ENB switch in place of the 4/0.5 um one gave 886 and 988 ns, and
+   dropping the 5 fF wire estimates of DRAIN_D and LIFT, which are shared diffusions
+   of each series pair and carry no wire, gave 881.5 and 983.2 ns. Putting the window
+   switch on the NBIAS side instead shared DRAIN_D's charge with NBIAS at each enable
+   and gave 1002 ns at 200 uA.
+
+Fix: the shutdown window of attempt 2, with XCT to the node, XPH on RDY, a 0.5/0.5 um
+ENB switch on the NBIAS side and a 0.5/1 um window switch. ``signoff sim
+signoff/yelgate.toml cycle --corner tt,ss_cold,ff_hot`` on the extracted threshold
+core and the schematic LDO gave:
+
+=========  =======================  ==================  ====================  ==================
+Corner     IP current 2 us after    Node fall in        Settling, 20 / 200    Burst error, 20 /
+           the edge, 20 / 200 uA    100 us, 20 / 200    uA                    200 uA
+=========  =======================  ==================  ====================  ==================
+tt         0.229 / 0.213 uA         0.72 / 0.90 mV      451 / 661 ns          12.5 / 36.7 mV
+ss_cold    0.172 / 0.166 uA         0.69 / 0.80 mV      881 / 983 ns          13.9 / 38.1 mV
+ff_hot     0.399 / 0.349 uA         0.84 / 1.25 mV      268 / 678 ns          7.6 / 31.5 mV
+=========  =======================  ==================  ====================  ==================
+
+The settling and burst error at ss_cold are as they were before the change (882 / 984 ns
+and 13.9 / 38.5 mV in the same bench on the landed circuits).
