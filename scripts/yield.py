@@ -78,8 +78,8 @@ def one_sample(job):
 
 def nominal_figures(folder):
     figures = model_bench.parse_figures((folder / "command.log").read_text())
-    needed = ["vref", "taph_ratio", "tapl_ratio", "offset_sleep_mv", "offset_burst_mv", "comparator_delay_ns",
-              "noise_estimate_uv"]
+    needed = ["vref_high", "vref_low", "taph_ratio", "tapl_ratio", "offset_sleep_mv", "offset_burst_mv",
+              "comparator_delay_ns", "noise_estimate_uv"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise model_bench.BenchError(f"{folder}: no {', '.join(missing)}")
@@ -93,13 +93,13 @@ def corner_parameters(corner, nominal, samples):
 
     sleep = column("offset_mv")
     burst = column("burst_offset_mv")
-    block_names = {"vref": "vref", "taph_ratio": "taph_ratio", "tapl_ratio": "tapl_ratio",
-                   "offset_mv": "offset_sleep_mv", "burst_offset_mv": "offset_burst_mv",
+    block_names = {"vref_high": "vref_high", "vref_low": "vref_low", "taph_ratio": "taph_ratio",
+                   "tapl_ratio": "tapl_ratio", "offset_mv": "offset_sleep_mv", "burst_offset_mv": "offset_burst_mv",
                    "delay_ns": "comparator_delay_ns", "noise_uv": "noise_estimate_uv"}
     typical = model_bench.parameters(corner, {block: nominal[printed] for block, printed in block_names.items()})
     return dataclasses.replace(
         typical,
-        vref_sigma_mv=float(np.std(column("vref"), ddof=1) * 1e3),
+        vref_sigma_mv=float(np.std(column("vref_high"), ddof=1) * 1e3),
         taph_sigma=float(np.std(column("taph_ratio"), ddof=1) / typical.taph),
         tapl_sigma=float(np.std(column("tapl_ratio"), ddof=1) / typical.tapl),
         offset_sleep_sigma_mv=float(np.std(sleep, ddof=1)),

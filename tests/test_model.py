@@ -7,8 +7,8 @@ import pytest
 
 from yelgate import model, model_bench
 
-NOMINAL = model.Parameters(corner="tt", vref=0.400, taph=0.25, tapl=1 / 3, offset_sleep_mv=0.0,
-                           offset_burst_mv=0.0, delay_ns=50.0, noise_uv=0.0)
+NOMINAL = model.Parameters(corner="tt", vref=0.400, vref_low=0.400, taph=0.25, tapl=1 / 3,
+                           offset_sleep_mv=0.0, offset_burst_mv=0.0, delay_ns=50.0, noise_uv=0.0)
 
 
 def with_values(**changes):

@@ -22,8 +22,8 @@ HEADER = """* tt
 .temp 27
 """
 
-NOMINAL = {"vref": 0.4, "taph_ratio": 0.25, "tapl_ratio": 1 / 3, "offset_sleep_mv": 0.5, "offset_burst_mv": -0.4,
-           "comparator_delay_ns": 40.0, "noise_estimate_uv": 60.0}
+NOMINAL = {"vref_high": 0.4, "vref_low": 0.4, "taph_ratio": 0.25, "tapl_ratio": 1 / 3, "offset_sleep_mv": 0.5,
+           "offset_burst_mv": -0.4, "comparator_delay_ns": 40.0, "noise_estimate_uv": 60.0}
 
 
 def test_mismatch_header_swaps_the_five_corner_libraries_and_the_seed():
@@ -48,7 +48,7 @@ def test_a_header_without_a_seed_fails():
 
 def test_sigmas_come_from_the_samples_and_the_centre_from_the_nominal_run():
     print("yield: sample sigmas of a known spread, offsets in both signs")
-    samples = [{"vref": 0.4 + step * 2e-3, "taph_ratio": 0.25 * (1 + step * 1e-3), "tapl_ratio": 1 / 3,
+    samples = [{"vref_high": 0.4 + step * 2e-3, "taph_ratio": 0.25 * (1 + step * 1e-3), "tapl_ratio": 1 / 3,
                 "offset_mv": 3.0 * step, "burst_offset_mv": -2.0 * step} for step in (-1, 0, 1)]
     p = record.corner_parameters("tt", NOMINAL, samples)
     assert p.vref == 0.4 and p.offset_sleep_mv == 0.5 and p.delay_ns == 40.0

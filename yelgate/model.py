@@ -18,7 +18,8 @@ class Parameters:
     """Block figures at one corner, each from its own block testbench."""
 
     corner: str
-    vref: float                     # V, reference testbench
+    vref: float                     # V, reference testbench, node at the Vhigh level
+    vref_low: float                 # V, same, node at the Vlow level
     taph: float                     # sleep tap ratio, divider testbench
     tapl: float                     # burst tap ratio
     offset_sleep_mv: float          # comparator input offset on a 25 uV/us rise, sleep bias
@@ -38,13 +39,18 @@ def vhigh(p):
     return (p.vref + p.offset_sleep_mv * 1e-3) / p.taph
 
 
+def vhigh_at_tap(p):
+    """SENSE level at which the comparator trips in sleep, the numerator of vhigh."""
+    return p.vref + p.offset_sleep_mv * 1e-3
+
+
 def vlow(p, fall_v_per_us=0.0):
     """Node level at which the comparator releases a falling node in a burst.
 
     The static trip point is reached at the tap, and the comparator answers one delay
     later, by when the node has fallen a further rate times delay.
     """
-    static = (p.vref + p.offset_burst_mv * 1e-3) / p.tapl
+    static = (p.vref_low + p.offset_burst_mv * 1e-3) / p.tapl
     return static - fall_v_per_us * 1e6 * p.delay_ns * 1e-9
 
 
@@ -62,11 +68,12 @@ def vhigh_sigma(p):
 def sample(p, count, seed):
     """Draw Vhigh and Vlow of count parts from the block sigmas.
 
-    VREF is shared by both thresholds, and the two comparator offsets of one part are
-    drawn with their measured correlation.
+    One VREF mismatch draw is shared by both thresholds, each on its own node level's
+    VREF, and the two comparator offsets of one part are drawn with their measured
+    correlation.
     """
     rng = np.random.default_rng(seed)
-    vref = p.vref + rng.standard_normal(count) * p.vref_sigma_mv * 1e-3
+    vref_shift = rng.standard_normal(count) * p.vref_sigma_mv * 1e-3
     first = rng.standard_normal(count)
     second = rng.standard_normal(count)
     rho = p.offset_correlation
@@ -75,8 +82,8 @@ def sample(p, count, seed):
     taph = p.taph * (1 + rng.standard_normal(count) * p.taph_sigma)
     tapl = p.tapl * (1 + rng.standard_normal(count) * p.tapl_sigma)
     noise = rng.standard_normal(count) * p.noise_uv * 1e-6
-    high = (vref + offset_sleep * 1e-3 + noise) / taph
-    low = (vref + offset_burst * 1e-3) / tapl
+    high = (p.vref + vref_shift + offset_sleep * 1e-3 + noise) / taph
+    low = (p.vref_low + vref_shift + offset_burst * 1e-3) / tapl
     return high, low
 
 

@@ -16,8 +16,7 @@ import sys
 from pathlib import Path
 
 from yelgate import model
-from yelgate.measure import MeasureError, read_wrdata
-from yelgate.post import rising_level
+from yelgate.measure import MeasureError, logic_edges, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -25,7 +24,7 @@ FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|no such 
 
 # testbench and the figures the model takes from it
 BLOCK_BENCHES = {
-    "reference": ("bench/block/reference_vref.sp", ["vref"]),
+    "reference": ("bench/block/reference_vref.sp", ["vref_high", "vref_low"]),
     "divider": ("bench/block/divider_ratio.sp", ["taph_ratio", "tapl_ratio"]),
     "comparator": ("bench/block/comparator.sp", ["offset_mv", "burst_offset_mv", "delay_ns"]),
     "noise": ("bench/block/comparator_noise.sp", ["noise_uv"]),
@@ -124,7 +123,8 @@ def parameters(corner, figures):
     """The model of one corner from its block figures."""
     return model.Parameters(
         corner=corner,
-        vref=figures["vref"],
+        vref=figures["vref_high"],
+        vref_low=figures["vref_low"],
         taph=figures["taph_ratio"],
         tapl=figures["tapl_ratio"],
         offset_sleep_mv=figures["offset_mv"],
@@ -132,6 +132,29 @@ def parameters(corner, figures):
         delay_ns=figures["delay_ns"],
         noise_uv=figures["noise_uv"],
     )
+
+
+def edge_levels(record):
+    """Node, SENSE and VREF at the first rising EN edge of the ramp."""
+    rises = [time for time, direction in logic_edges(record["scale"], record["en"], record["vstore"])
+             if direction > 0]
+    if not rises:
+        raise MeasureError("EN never rose on the ramp")
+    return tuple(value_at(record["scale"], record[name], rises[0]) for name in ("vstore", "sense", "vref"))
+
+
+def vhigh_errors(p, node, sense):
+    """Model against transistors at the rising EN edge, in mV, positive where the model is higher.
+
+    The error compares the node levels. The residual at the tap compares the model's
+    trip level at the comparator input, VREF plus the sleep offset, with SENSE.
+    """
+    signed = (model.vhigh(p) - node) * 1e3
+    return {
+        "vhigh_error_mv": abs(signed),
+        "vhigh_signed_error_mv": signed,
+        "vhigh_tap_residual_mv": (model.vhigh_at_tap(p) - sense) * 1e3,
+    }
 
 
 def main(argv=()):
@@ -145,7 +168,8 @@ def main(argv=()):
     for name in BLOCK_BENCHES:
         figures.update(block_figures(name, folder, header, netlist))
     p = parameters(corner, figures)
-    print(f"vref = {p.vref:.6f}")
+    print(f"vref_high = {p.vref:.6f}")
+    print(f"vref_low = {p.vref_low:.6f}")
     print(f"taph_ratio = {p.taph:.6f}")
     print(f"tapl_ratio = {p.tapl:.6f}")
     print(f"offset_sleep_mv = {p.offset_sleep_mv:.3f}")
@@ -164,11 +188,14 @@ def main(argv=()):
 
     # run the whole IP on a slow ramp
     where, _ = simulate("ramp", RAMP_BENCH, folder, header, netlist)
-    record = read_wrdata(where / "model_ramp.dat", ["vstore", "en"])
-    transistor = rising_level(record)
-    print(f"vhigh_transistor = {transistor:.5f}")
-    print(f"vhigh_error_mv = {abs(predicted - transistor) * 1e3:.3f}")
-    print(f"vhigh_signed_error_mv = {(predicted - transistor) * 1e3:.3f}")
+    record = read_wrdata(where / "model_ramp.dat", ["vstore", "en", "sense", "vref"])
+    node, sense, vref = edge_levels(record)
+    print(f"vhigh_transistor = {node:.5f}")
+    print(f"vhigh_at_tap_model = {model.vhigh_at_tap(p):.6f}")
+    print(f"sense_at_edge = {sense:.6f}")
+    print(f"vref_at_edge = {vref:.6f}")
+    for name, value in vhigh_errors(p, node, sense).items():
+        print(f"{name} = {value:.3f}")
     return 0
 
 
