@@ -18,13 +18,17 @@ BLOCK_LOGS = {
 }
 
 
-def ramp_record(edge_s=1e-3, node_at_edge=1.600, sense_at_edge=0.4002, vref_at_edge=0.3998):
-    """A node ramp at 0.1 mV/us with EN crossing mid-rail at edge_s, SENSE and VREF linear through it."""
-    time = np.linspace(0.0, 2e-3, 2001)
-    node = node_at_edge + (time - edge_s) * 100.0
-    enable = node * np.clip((time - edge_s) / 10e-6 + 0.5, 0.0, 1.0)
-    sense = sense_at_edge + (time - edge_s) * 25.0
-    vref = vref_at_edge + (time - edge_s) * 1.0
+def ramp_record(edge_s=1e-3):
+    """A node ramp at 0.1 mV/us, EN crossing mid-rail at edge_s, where the node is at 1.6000 V.
+
+    SENSE is 0.4002 V and VREF 0.3998 V 0.5 us before the edge, and SENSE jumps by 30 mV
+    from 0.2 us before it, as when the divider passes the burst tap.
+    """
+    time = np.linspace(0.0, 2e-3, 20001)
+    node = 1.600 + (time - edge_s) * 100.0
+    enable = node * np.clip((time - edge_s) / 0.4e-6 + 0.5, 0.0, 1.0)
+    sense = 0.4002 + (time - edge_s + 0.5e-6) * 25.0 + np.where(time > edge_s - 0.2e-6, 0.030, 0.0)
+    vref = 0.3998 + (time - edge_s + 0.5e-6) * 1.0
     return {"scale": time, "vstore": node, "en": enable, "sense": sense, "vref": vref}
 
 
@@ -58,12 +62,13 @@ def test_vhigh_takes_the_vref_of_the_vhigh_level_and_vlow_that_of_the_vlow_level
 
 
 # edge of the ramp
-def test_levels_are_read_at_the_rising_enable_edge():
-    print("model bench: node, SENSE and VREF at an EN edge at 1 ms")
-    node, sense, vref = model_bench.edge_levels(ramp_record())
-    assert node == pytest.approx(1.600, abs=2e-5)
-    assert sense == pytest.approx(0.4002, abs=5e-6)
-    assert vref == pytest.approx(0.3998, abs=1e-6)
+def test_levels_are_read_at_the_rising_enable_edge_and_sense_ahead_of_it():
+    print("model bench: node and VREF at an EN edge at 1 ms, node and SENSE 0.5 us earlier")
+    levels = model_bench.edge_levels(ramp_record())
+    assert levels["vhigh_transistor"] == pytest.approx(1.600, abs=2e-6)
+    assert levels["vref_at_edge"] == pytest.approx(0.3998 + 0.5e-6, abs=1e-7)
+    assert levels["vhigh_before_edge"] == pytest.approx(1.600 - 50e-6, abs=2e-6)
+    assert levels["sense_before_edge"] == pytest.approx(0.4002, abs=1e-6)
 
 
 def test_a_ramp_without_an_enable_edge_fails():
@@ -104,7 +109,7 @@ def test_a_garbled_figure_is_not_read_and_fails_as_missing(monkeypatch, tmp_path
 
 # whole bench
 def test_the_bench_prints_the_errors_of_its_ramp(monkeypatch, tmp_path, capsys):
-    print("model bench: block logs and a ramp at 1.6000 V, SENSE 0.4002 V, VREF 0.3998 V")
+    print("model bench: block logs and a ramp at 1.6000 V, SENSE 0.4002 V before the edge")
 
     def simulate(name, bench, folder, header, netlist):
         if name != "ramp":
@@ -124,9 +129,9 @@ def test_the_bench_prints_the_errors_of_its_ramp(monkeypatch, tmp_path, capsys):
     assert model_bench.main([]) == 0
     figures = model_bench.parse_figures(capsys.readouterr().out)
     assert figures["vhigh_model"] == pytest.approx(1.6040, abs=1e-5)
-    assert figures["vhigh_transistor"] == pytest.approx(1.6000, abs=2e-5)
+    assert figures["vhigh_transistor"] == pytest.approx(1.6000, abs=1e-5)
     assert figures["vhigh_signed_error_mv"] == pytest.approx(4.0, abs=0.03)
     assert figures["vhigh_error_mv"] == pytest.approx(4.0, abs=0.03)
     assert figures["vhigh_tap_residual_mv"] == pytest.approx(0.8, abs=0.01)
-    assert figures["vref_at_edge"] == pytest.approx(0.3998, abs=1e-6)
+    assert figures["sense_before_edge"] == pytest.approx(0.4002, abs=1e-6)
     assert figures["vref_high"] == 0.4004 and figures["vref_low"] == 0.399

@@ -30,6 +30,7 @@ BLOCK_BENCHES = {
     "noise": ("bench/block/comparator_noise.sp", ["noise_uv"]),
 }
 RAMP_BENCH = "bench/model_ramp.sp"
+SENSE_LEAD_S = 0.5e-6
 
 
 class BenchError(RuntimeError):
@@ -135,19 +136,31 @@ def parameters(corner, figures):
 
 
 def edge_levels(record):
-    """Node, SENSE and VREF at the first rising EN edge of the ramp."""
-    rises = [time for time, direction in logic_edges(record["scale"], record["en"], record["vstore"])
-             if direction > 0]
+    """Node and VREF at the first rising EN edge of the ramp, and node and SENSE just before it.
+
+    SENSE is read 0.5 us ahead of the edge, because by the time EN reaches mid-rail the
+    divider has begun to pass the burst tap to SENSE and the LDO's start has pulled the
+    node down.
+    """
+    time = record["scale"]
+    rises = [edge for edge, direction in logic_edges(time, record["en"], record["vstore"]) if direction > 0]
     if not rises:
         raise MeasureError("EN never rose on the ramp")
-    return tuple(value_at(record["scale"], record[name], rises[0]) for name in ("vstore", "sense", "vref"))
+    before = rises[0] - SENSE_LEAD_S
+    return {
+        "vhigh_transistor": value_at(time, record["vstore"], rises[0]),
+        "vref_at_edge": value_at(time, record["vref"], rises[0]),
+        "vhigh_before_edge": value_at(time, record["vstore"], before),
+        "sense_before_edge": value_at(time, record["sense"], before),
+    }
 
 
 def vhigh_errors(p, node, sense):
     """Model against transistors at the rising EN edge, in mV, positive where the model is higher.
 
     The error compares the node levels. The residual at the tap compares the model's
-    trip level at the comparator input, VREF plus the sleep offset, with SENSE.
+    trip level at the comparator input, VREF plus the sleep offset, with SENSE just before
+    the edge.
     """
     signed = (model.vhigh(p) - node) * 1e3
     return {
@@ -189,12 +202,13 @@ def main(argv=()):
     # run the whole IP on a slow ramp
     where, _ = simulate("ramp", RAMP_BENCH, folder, header, netlist)
     record = read_wrdata(where / "model_ramp.dat", ["vstore", "en", "sense", "vref"])
-    node, sense, vref = edge_levels(record)
-    print(f"vhigh_transistor = {node:.5f}")
+    levels = edge_levels(record)
+    print(f"vhigh_transistor = {levels['vhigh_transistor']:.5f}")
+    print(f"vhigh_before_edge = {levels['vhigh_before_edge']:.5f}")
+    print(f"vref_at_edge = {levels['vref_at_edge']:.6f}")
+    print(f"sense_before_edge = {levels['sense_before_edge']:.6f}")
     print(f"vhigh_at_tap_model = {model.vhigh_at_tap(p):.6f}")
-    print(f"sense_at_edge = {sense:.6f}")
-    print(f"vref_at_edge = {vref:.6f}")
-    for name, value in vhigh_errors(p, node, sense).items():
+    for name, value in vhigh_errors(p, levels["vhigh_transistor"], levels["sense_before_edge"]).items():
         print(f"{name} = {value:.3f}")
     return 0
 
