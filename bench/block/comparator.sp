@@ -32,6 +32,9 @@ Cp vsr pb 1p
 .option itl1=1000
 
 * drive INN from 0.4 V behind 10 MOhm, as VREF
+* INN is set for the solver too. With the VREF leg fault the operating point of the
+* sleep ramp failed from a guess of INN at zero and fell back to a transient one.
+.nodeset v(inn)=0.4
 Vr rsrc 0 0.4
 Rr rsrc inn 10meg
 Cr inn 0 2p
