@@ -70,10 +70,10 @@ XPK GATE KICK VSTORE VSTORE sg13_hv_pmos w=40u l=0.4u ng=4 ; lifts the pass gate
 * down faster than the PRE diode can lift it, so the pass device kept feeding XPD. For a
 * few microseconds after EN falls, while one PBIAS unit brings HOLD back up to the node,
 * XND empties NBIAS and XPG2 holds the gate at the node. XP3 then restores NBIAS.
+* XCT ties HOLD to the node, so the window stays shut while the node charges from zero.
 XPT HOLD PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=2.5u ; one PBIAS unit, about 10 nA
 XCT VSTORE HOLD cap_cmim w=6u l=6u ; 54 fF, window near 3 us at tt, to the node so that HOLD rises with it at power-up
-XNT HOLD EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; clears HOLD through the burst
-XPH HOLD RDY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ; holds the window shut until the reference is ready
+XNT HOLD EN VSS VSS sg13_hv_nmos w=0.5u l=2u ; clears HOLD through the burst, long so that EN creeping up at power-up cannot open the window
 XPW WINDOW HOLD VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ; long inverter, little crowbar on a slow input
 XNW WINDOW HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; long inverter
 
@@ -82,8 +82,8 @@ XNW WINDOW HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; long inverter
 * capacitance to NBIAS, which XP3 charges at 0.1 nA before the first burst.
 XNDE NBIAS ENB DRAIN_D VSS sg13_hv_nmos w=0.5u l=0.5u ; off through the burst
 XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=0.5u l=1u ; empties NBIAS within about 0.3 us at ss_cold, little leakage at ff_hot
-XPG2 LIFT HOLD VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u ; holds the gate against the XCC drag as XPD empties VOUT
-XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=4u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node and the operating point converges
+XPG2 LIFT HOLD VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; holds the gate against the few uA of XCC drag as XPD empties VOUT, small for little pull on the gate at power-up
+XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=1u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node and the operating point converges
 
 * slew assist
 * XPA copies the feedback-side current. It falls under the XNA sink while VOUT is more than

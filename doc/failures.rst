@@ -815,8 +815,18 @@ Attempts:
    switch on the NBIAS side instead shared DRAIN_D's charge with NBIAS at each enable
    and gave 1002 ns at 200 uA.
 
-Fix: the shutdown window of attempt 2, with XCT to the node, XPH on RDY, a 0.5/0.5 um
-ENB switch on the NBIAS side and a 0.5/1 um window switch. ``signoff sim
+5. The powerup bench then gave 1.183 uA at ss_cold (0.939 uA before), a peak at the
+   reference's start 0.7 us later than before and at a higher node. Copies of that
+   deck split it: without the HOLD pull-up on RDY the peak came back to its old time
+   and read 1.041 uA, and without the gate hold as well 0.928 uA. The gate hold's two
+   4/0.4 um PMOS pushed some 80 nA into the pass gate, which the gate's sink at power-up
+   turned into pass current. With XCT to the node the RDY pull-up is not needed, and a
+   0.5/2 um XNT keeps HOLD near the node while EN creeps up to 0.29 V at power-up.
+   With 1/0.4 um gate-hold devices the bench read 0.919 uA.
+
+Fix: the shutdown window of attempt 2, with XCT to the node, a 0.5/2 um XNT, 1/0.4 um
+gate-hold devices, a 0.5/0.5 um ENB switch on the NBIAS side and a 0.5/1 um window
+switch. ``signoff sim
 signoff/yelgate.toml cycle --corner tt,ss_cold,ff_hot`` on the extracted threshold
 core and the schematic LDO gave:
 
