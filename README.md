@@ -82,13 +82,13 @@ yelgate/model.py gives both thresholds as equations in the block figures of one 
 
 | Figure | Equation |
 |---|---|
-| Vhigh | (VREF + Vos,sleep) / kH |
-| Vlow on a node falling at S | (VREF + Vos,burst) / kL - S td |
+| Vhigh | (VREF,high + Vos,sleep) / kH |
+| Vlow on a node falling at S | (VREF,low + Vos,burst) / kL - S td |
 | Vhigh noise (estimate) | vn / kH |
 
-VREF comes from the reference testbench (bench/block/reference_vref.sp), the sleep and burst tap ratios kH and kL from the divider testbench (bench/block/divider_ratio.sp), the comparator's offsets Vos on a slow rise in sleep bias and on a fall in burst bias, and its delay td at a 60 mV/us fall, from the comparator testbench (bench/block/comparator.sp). The comparator's input noise vn comes from .noise at its trip point in sleep bias (bench/block/comparator_noise.sp), the first-stage output noise integrated from 1 Hz to 100 MHz and divided by the first-stage gain. ngspice has no noise in a transient, so every noise figure is an estimate and is printed as one.
+Each figure is taken with the node where its threshold trips. The reference testbench (bench/block/reference_vref.sp) gives VREF,high with the node at 1.6 V and VREF,low with the node at 1.2 V, which share one mismatch draw in the yield model, and the current of one PBIAS unit at each level. The divider testbench (bench/block/divider_ratio.sp) gives the sleep and burst tap ratios kH and kL. The comparator testbench (bench/block/comparator.sp) runs the comparator from one PBIAS unit carrying the reference's unit current at the same node level, and gives its offset Vos on a slow rise in sleep bias at 1.6 V, on a fall in burst bias at 1.2 V, and its delay td at a 60 mV/us fall. The comparator's input noise vn comes from .noise at its trip point in sleep bias (bench/block/comparator_noise.sp), the first-stage output noise integrated from 1 Hz to 100 MHz and divided by the first-stage gain. ngspice has no noise in a transient, so every noise figure is an estimate and is printed as one.
 
-The model bench (`signoff sim signoff/yelgate.toml model --corner tt`) simulates those block testbenches on the configured netlists of the corner, builds the model from their figures, then ramps the whole IP at 0.1 mV/us through Vhigh (bench/model_ramp.sp) and prints the model's Vhigh against the transistors' as `model.vhigh_error_mv`, which the row model_vhigh holds to 10 mV. It exits non-zero when a testbench fails or leaves out a figure. The results table gives the error in the CI run of 9d06bc6.
+The model bench (`signoff sim signoff/yelgate.toml model --corner tt`) simulates those block testbenches on the configured netlists of the corner, builds the model from their figures, then ramps the whole IP through Vhigh (bench/model_ramp.sp, 0.1 mV/us from 1.55 to 1.68 V, then 1 mV/us to 1.80 V). It prints the model's Vhigh against the transistors' as `model.vhigh_error_mv`, which the row model_vhigh holds to 10 mV, with its sign, and beside it the residual at the tap: the model's trip level VREF,high + Vos,sleep against SENSE 0.5 us before the rising EN edge (`model.vhigh_tap_residual_mv`), read there because at the edge the divider has already begun to switch to its burst tap. The row model_vhigh_level holds the model's own Vhigh to the specification's 1.50 to 1.70 V, so that a fault in a block shows in the model. The bench exits non-zero when a testbench fails or leaves out a figure.
 
 `make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws a million parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. Because a sigma from 30 samples is itself uncertain, the record also gives the yield with every block sigma at 0.796 and 1.344 times its value, the ends of its 95% chi-square interval. The datasheet's Vhigh histogram reads those parameters. In the record now in doc/yield.rst, whose parameters come from the circuits of 9d06bc6, the model's untrimmed yield is 99.914% at tt, 99.835% at ss_cold and 99.858% at ff_hot.
 
