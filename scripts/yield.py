@@ -76,7 +76,7 @@ def one_sample(job):
     header.write_text(mismatch_header((nominal / "header.spice").read_text(), seed))
     figures = {}
     for name in SAMPLED:
-        figures.update(model_bench.block_figures(name, folder, str(header), str(nominal / "cells.spice")))
+        figures.update(model_bench.block_figures(name, folder, str(header), str(nominal / "cells.spice"), figures))
     print(f"yield: {corner} sample {seed} done", flush=True)
     return corner, seed, figures
 

@@ -138,7 +138,7 @@ def test_missing_figures_fail(monkeypatch, tmp_path):
 def test_a_figure_that_is_not_finite_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "simulate", lambda *args: (tmp_path, "noise_uv = nan\n"))
     with pytest.raises(model_bench.BenchError, match="not finite"):
-        model_bench.block_figures("noise", tmp_path, "header", "netlist")
+        model_bench.block_figures("noise", tmp_path, "header", "netlist", {"ibias_vhigh": 1e-8})
 
 
 def test_the_bench_needs_its_environment(monkeypatch):

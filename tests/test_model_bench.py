@@ -11,7 +11,8 @@ PARAMETERS = model.Parameters(corner="tt", vref=0.4004, vref_low=0.3990, taph=0.
                               offset_sleep_mv=0.6, offset_burst_mv=-0.4, delay_ns=40.0, noise_uv=60.0)
 
 BLOCK_LOGS = {
-    "reference": "vref = 0.3999\nvref_high = 0.4004\nvref_low = 0.3990\n",
+    "reference": ("vref = 0.3999\nvref_high = 0.4004\nvref_low = 0.3990\n"
+                  "ibias_vdd = 1.05e-08\nibias_vhigh = 1.07e-08\nibias_vlow = 1.03e-08\n"),
     "divider": "taph_ratio = 0.25\ntapl_ratio = 0.3333333333\n",
     "comparator": "offset_mv = 0.6\nburst_offset_mv = -0.4\ndelay_ns = 40.0\n",
     "noise": "noise_uv = 60.0\n",
@@ -85,7 +86,7 @@ def test_block_figures_map_onto_the_parameters(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "simulate", lambda name, *args: (tmp_path, BLOCK_LOGS[name]))
     figures = {}
     for name in model_bench.BLOCK_BENCHES:
-        figures.update(model_bench.block_figures(name, tmp_path, "header", "netlist"))
+        figures.update(model_bench.block_figures(name, tmp_path, "header", "netlist", figures))
     p = model_bench.parameters("tt", figures)
     assert p.vref == 0.4004 and p.vref_low == 0.3990
     assert model.vhigh(p) == pytest.approx(1.6040, abs=1e-9)
@@ -103,15 +104,51 @@ def test_a_garbled_figure_is_not_read_and_fails_as_missing(monkeypatch, tmp_path
     assert "offset_mv" not in model_bench.parse_figures("offset_mv = 0.6x\n")
     log = "offset_mv = 0.6x\nburst_offset_mv = -0.4\ndelay_ns = 40.0\n"
     monkeypatch.setattr(model_bench, "simulate", lambda *args: (tmp_path, log))
+    bias = {"ibias_vdd": 1e-8, "ibias_vhigh": 1e-8, "ibias_vlow": 1e-8}
     with pytest.raises(model_bench.BenchError, match="offset_mv"):
-        model_bench.block_figures("comparator", tmp_path, "header", "netlist")
+        model_bench.block_figures("comparator", tmp_path, "header", "netlist", bias)
+
+
+# bias settings
+def test_the_comparator_takes_the_reference_unit_currents(monkeypatch, tmp_path):
+    print("model bench: the comparator deck runs at the unit currents of the reference log")
+    seen = {}
+
+    def simulate(name, bench, folder, header, netlist, settings=None):
+        seen[name] = settings
+        return folder, BLOCK_LOGS[name]
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    figures = {}
+    for name in model_bench.BLOCK_BENCHES:
+        figures.update(model_bench.block_figures(name, tmp_path, "header", "netlist", figures))
+    assert seen["comparator"] == {"ibias_vdd": 1.05e-8, "ibias_vhigh": 1.07e-8, "ibias_vlow": 1.03e-8}
+    assert seen["noise"] == {"ibias_vhigh": 1.07e-8}
+    assert not seen["reference"] and not seen["divider"]
+
+
+def test_the_comparator_without_the_reference_figures_fails(monkeypatch, tmp_path):
+    print("model bench: the comparator deck before the reference deck")
+    monkeypatch.setattr(model_bench, "simulate", lambda name, *args: (tmp_path, BLOCK_LOGS[name]))
+    with pytest.raises(model_bench.BenchError, match="ibias_vhigh"):
+        model_bench.block_figures("comparator", tmp_path, "header", "netlist", {"ibias_vdd": 1e-8, "ibias_vlow": 1e-8})
+
+
+def test_the_bias_is_written_into_the_deck_parameters():
+    print("model bench: the bias line of a deck takes the given currents, in place of the hand values")
+    lines = [".param vhi=1.6", ".param ibias_vdd=10.5n ibias_vhigh=10.5n ibias_vlow=10.5n", "Ib pb 0 {ibias}"]
+    result = model_bench.set_parameters(lines, {"ibias_vhigh": 1.234e-8, "ibias_vlow": 9.5e-9}, "deck")
+    assert result[1] == ".param ibias_vdd=10.5n ibias_vhigh=1.234e-08 ibias_vlow=9.5e-09"
+    assert result[0] == lines[0] and result[2] == lines[2]
+    with pytest.raises(model_bench.BenchError, match="ibias_vdd"):
+        model_bench.set_parameters(lines[:1], {"ibias_vdd": 1e-8}, "deck")
 
 
 # whole bench
 def test_the_bench_prints_the_errors_of_its_ramp(monkeypatch, tmp_path, capsys):
     print("model bench: block logs and a ramp at 1.6000 V, SENSE 0.4002 V before the edge")
 
-    def simulate(name, bench, folder, header, netlist):
+    def simulate(name, bench, folder, header, netlist, settings=None):
         if name != "ramp":
             return folder, BLOCK_LOGS[name]
         where = folder / name

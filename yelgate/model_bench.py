@@ -24,12 +24,18 @@ FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|no such 
 
 # testbench and the figures the model takes from it
 BLOCK_BENCHES = {
-    "reference": ("bench/block/reference_vref.sp", ["vref_high", "vref_low"]),
+    "reference": ("bench/block/reference_vref.sp", ["vref_high", "vref_low", "ibias_vdd", "ibias_vhigh", "ibias_vlow"]),
     "divider": ("bench/block/divider_ratio.sp", ["taph_ratio", "tapl_ratio"]),
     "comparator": ("bench/block/comparator.sp", ["offset_mv", "burst_offset_mv", "delay_ns"]),
     "noise": ("bench/block/comparator_noise.sp", ["noise_uv"]),
 }
 RAMP_BENCH = "bench/model_ramp.sp"
+
+# PBIAS unit currents from the reference testbench, set in the comparator testbenches
+BIAS_SETTINGS = {
+    "comparator": ["ibias_vdd", "ibias_vhigh", "ibias_vlow"],
+    "noise": ["ibias_vhigh"],
+}
 SENSE_LEAD_S = 0.5e-6
 
 
@@ -54,8 +60,25 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def compose(bench, header, netlist):
-    """The testbench deck on the configured corner and netlists."""
+def set_parameters(lines, settings, bench):
+    """Lines of a deck with each named .param value replaced, failing on a name it lacks."""
+    found = set()
+    result = []
+    for line in lines:
+        if line.lower().startswith(".param"):
+            for name, value in settings.items():
+                line, count = re.subn(rf"(\b{name}\s*=\s*)\S+", rf"\g<1>{value:.6g}", line)
+                if count:
+                    found.add(name)
+        result.append(line)
+    missing = sorted(set(settings) - found)
+    if missing:
+        raise BenchError(f"{bench} has no parameter {', '.join(missing)}")
+    return result
+
+
+def compose(bench, header, netlist, settings=None):
+    """The testbench deck on the configured corner and netlists, with parameters set."""
     text = (ROOT / bench).read_text().splitlines()
     if not text or not text[0].startswith("*"):
         raise BenchError(f"{bench} has no title line")
@@ -65,6 +88,7 @@ def compose(bench, header, netlist):
         if match:
             line = f".include {ROOT / match.group(1)}"
         body.append(line)
+    body = set_parameters(body, settings or {}, bench)
     return "\n".join([text[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -90,13 +114,13 @@ def check_log(name, text):
             raise BenchError(f"{name}: {line.strip()}")
 
 
-def simulate(name, bench, folder, header, netlist):
+def simulate(name, bench, folder, header, netlist, settings=None):
     """Run one deck in its own subfolder and return its log."""
     where = folder / name
     where.mkdir(exist_ok=True)
     write_spiceinit(where)
     deck = where / "run.sp"
-    deck.write_text(compose(bench, header, netlist))
+    deck.write_text(compose(bench, header, netlist, settings))
     print(f"model: simulating {bench}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -107,9 +131,15 @@ def simulate(name, bench, folder, header, netlist):
     return where, log
 
 
-def block_figures(name, folder, header, netlist):
+def block_figures(name, folder, header, netlist, known=None):
+    """Figures of one block testbench, with the bias settings it takes from known figures."""
     bench, wanted = BLOCK_BENCHES[name]
-    _, log = simulate(name, bench, folder, header, netlist)
+    settings = {}
+    for setting in BIAS_SETTINGS.get(name, []):
+        if known is None or setting not in known:
+            raise BenchError(f"{bench} needs {setting} from the reference testbench first")
+        settings[setting] = known[setting]
+    _, log = simulate(name, bench, folder, header, netlist, settings)
     figures = parse_figures(log)
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
@@ -179,10 +209,12 @@ def main(argv=()):
     # take the block figures
     figures = {}
     for name in BLOCK_BENCHES:
-        figures.update(block_figures(name, folder, header, netlist))
+        figures.update(block_figures(name, folder, header, netlist, figures))
     p = parameters(corner, figures)
     print(f"vref_high = {p.vref:.6f}")
     print(f"vref_low = {p.vref_low:.6f}")
+    for setting in BIAS_SETTINGS["comparator"]:
+        print(f"{setting}_na = {figures[setting] * 1e9:.3f}")
     print(f"taph_ratio = {p.taph:.6f}")
     print(f"tapl_ratio = {p.tapl:.6f}")
     print(f"offset_sleep_mv = {p.offset_sleep_mv:.3f}")

@@ -16,20 +16,14 @@
 Vs vs 0 {supply}
 Vm vs vc 0
 
-* bias from the reference at the same node level
-* The reference has its own supply source, so Vm reads the comparator alone. Cp stands
-* in for the LDO's bias gates, which load PBIAS at the top level.
-Vsr vsr 0 {supply}
-Xref vsr vref_out vref2_out pb rdy 0 reference
-Xw_pbias pb 0 cparasitic c=30f
-Xw_rdy rdy 0 cparasitic c=10f
-Cp vsr pb 1p
-.nodeset v(xref.pg)={supply - 0.65} v(xref.ng)=0.47 v(xref.rs)=0.08 v(xref.vbe)=0.57 v(vref_out)=0.4 v(vref2_out)=0.8 v(pb)={supply - 0.65} v(xref.alive)={supply} v(xref.start)=0 v(xref.timer)={supply} v(xref.rdyb)=0 v(rdy)={supply}
-
-* The reference and the comparator together need more than the default 100 iterations
-* for an operating point. Without them the solver fell back to a transient one with RDY
-* low and VREF at 0.54 V, so every analysis below also checks that the reference runs.
-.option itl1=1000
+* bias from one PBIAS unit at the reference's unit current
+* The model bench sets the three currents from the reference testbench of the same
+* corner and sample, at vdd, Vhigh and Vlow. The values here serve hand runs.
+.param ibias_vdd=10.5n ibias_vhigh=10.5n ibias_vlow=10.5n
+.param ibias = {level == 0 ? ibias_vdd : level == 1 ? ibias_vhigh : ibias_vlow}
+Xd pb pb vs vs sg13_hv_pmos w=1u l=5u
+Ib pb 0 {ibias}
+Cp vs pb 1p
 
 * drive INN from 0.4 V behind 10 MOhm, as VREF
 * INN is set for the solver too. With the VREF leg fault the operating point of the
@@ -46,16 +40,13 @@ X1 vc inp inn pb en out 0 comparator
 Xw out 0 cparasitic c=10f
 Vh half 0 {supply / 2}
 
-.save v(inp) v(inn) v(out) v(half) i(Vm) v(rdy) v(vref_out)
+.save v(inp) v(inn) v(out) v(half) i(Vm)
 
 .control
 * read the sleep current at vdd, OUT low
 echo "comparator: sleep current at vdd"
 reset
 op
-if vecmin(v(rdy) - v(half)) lt 0 or vecmax(abs(v(vref_out) - 0.4)) gt 0.05
-  echo "Error: the reference left its running point"
-end
 let idd_na = i(Vm) * 1e9
 echo "idd_na = $&idd_na"
 destroy all
@@ -68,9 +59,6 @@ echo "comparator: static sleep trip point"
 alterparam level = 1
 reset
 dc Vp 0.37 0.43 0.1m
-if vecmin(v(rdy) - v(half)) lt 0 or vecmax(abs(v(vref_out) - 0.4)) gt 0.05
-  echo "Error: the reference left its running point"
-end
 meas dc inp_static when v(out)=v(half) rise=1
 meas dc inn_static find v(inn) at=inp_static
 let static_offset_mv = (inp_static - inn_static) * 1000
@@ -89,9 +77,6 @@ alterparam ramp_from = 10u
 alterparam ramp_time = 180u
 reset
 tran 5n 190u 0 200n
-if vecmin(v(rdy) - v(half)) lt 0 or vecmax(abs(v(vref_out) - 0.4)) gt 0.05
-  echo "Error: the reference left its running point"
-end
 meas tran ttrip when v(out)=v(half) rise=1 from=10u
 meas tran inp_trip find v(inp) at=ttrip
 meas tran inn_trip find v(inn) at=ttrip
@@ -110,9 +95,6 @@ alterparam en_before = 1
 alterparam en_between = 1
 reset
 tran 5n 60u 0 20n
-if vecmin(v(rdy) - v(half)) lt 0 or vecmax(abs(v(vref_out) - 0.4)) gt 0.05
-  echo "Error: the reference left its running point"
-end
 meas tran ttrip_burst when v(out)=v(half) fall=1 from=20u
 meas tran inp_burst find v(inp) at=ttrip_burst
 meas tran inn_burst find v(inn) at=ttrip_burst
@@ -131,9 +113,6 @@ alterparam en_on = 1u
 alterparam en_off = 30u
 reset
 tran 5n 25u 0 20n
-if vecmin(v(rdy) - v(half)) lt 0 or vecmax(abs(v(vref_out) - 0.4)) gt 0.05
-  echo "Error: the reference left its running point"
-end
 meas tran tcross when v(inp)=v(inn) fall=1 from=10u
 meas tran tout when v(out)=v(half) fall=1 from=10u
 let delay_ns = (tout - tcross) * 1e9
@@ -149,9 +128,6 @@ alterparam en_on = 20u
 alterparam en_off = 120u
 reset
 tran 5n 220u 0 20n
-if vecmin(v(rdy) - v(half)) lt 0 or vecmax(abs(v(vref_out) - 0.4)) gt 0.05
-  echo "Error: the reference left its running point"
-end
 meas tran inn_on find v(inn) at=19.9u
 meas tran inn_on1 find v(inn) at=21u
 meas tran inn_off find v(inn) at=119.9u
