@@ -89,8 +89,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/yelgate.toml`` in the clean-clone CI run
-of commit 9d06bc6, unless the row names another run. Corners: tt is tt MOS at 27 C.
+The figures come from ``signoff run signoff/yelgate.toml`` on the circuits and benches
+of commit ff9233b, unless the row names another run. Corners: tt is tt MOS at 27 C.
 ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
 passives and HBT at 70 C. Minimum and maximum are taken over the three corners only,
 and typical is tt. The spread from mismatch is given as a sigma in the next section.
@@ -99,8 +99,8 @@ Every figure in the table is simulated on a netlist in which the reference, the
 divider and the comparator's input pair are extracted (C only), while the rest of the
 comparator, the enable buffer, the LDO and the top-level wires are schematic with
 estimated wire loads. The sign-off labels such a figure schematic, and so does the
-View column. Only the last row comes from the model, and it compares the model with
-the same netlist on a slow ramp.
+View column. Only the last two rows come from the model, and the first of them compares
+the model with the same netlist on a slow ramp.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ the same netlist on a slow ramp.
      - View
    * - Sleep current, node at 1.4 V
      -
-     - 221.6 nA
+     - 221.7 nA
      -
      - at most 400 nA (tt)
      - sleep
@@ -148,9 +148,9 @@ the same netlist on a slow ramp.
      - thresholds
      - schematic
    * - Vhigh drift, highest minus lowest at 0, 27 and 70 C
-     - 0.66 mV
-     - 0.66 mV
-     - 0.88 mV
+     - 0.70 mV
+     - 0.70 mV
+     - 0.94 mV
      - at most 20 mV (stretch)
      - drift
      - schematic
@@ -204,8 +204,8 @@ the same netlist on a slow ramp.
      - ldo
      - schematic
    * - LDO phase margin, same points
-     - 55.0 deg
-     - 64.5 to 82.8 deg
+     - 54.9 deg
+     - 64.5 to 82.7 deg
      - 115.3 deg
      - at least 45 deg
      - ldo
@@ -225,44 +225,65 @@ the same netlist on a slow ramp.
      - cycle
      - schematic
    * - VOUT error in the burst, from 1 us after enable, 200 uA
-     - 31.6 mV
+     - 31.5 mV
      - 36.7 mV
-     - 38.5 mV
+     - 38.3 mV
      - at most 40 mV
      - cycle
      - schematic
    * - LDO settling to 2% after enable, 20 uA
-     - 268 ns
-     - 451 ns
-     - 882 ns
+     - 267 ns
+     - 450 ns
+     - 880 ns
      - at most 1000 ns
      - cycle
      - schematic
    * - LDO settling to 2% after enable, 200 uA
-     - 663 ns
-     - 663 ns
-     - 984 ns
+     - 661 ns
+     - 661 ns
+     - 982 ns
      - at most 1000 ns
      - cycle
      - schematic
    * - Highest VOUT from enable to 1 us after disable, 20 uA
      - 0.809 V
      - 0.812 V
-     - 0.836 V
+     - 0.837 V
      - at most 0.84 V
      - cycle
      - schematic
    * - Highest VOUT from enable to 1 us after disable, 200 uA
      - 0.795 V
-     - 0.801 V
-     - 0.807 V
+     - 0.800 V
+     - 0.805 V
      - at most 0.84 V
+     - cycle
+     - schematic
+   * - IP supply current 2 us after the falling EN edge, 20 uA
+     - 0.172 uA
+     - 0.228 uA
+     - 0.381 uA
+     - at most 1 uA
+     - cycle
+     - schematic
+   * - IP supply current 2 us after the falling EN edge, 200 uA
+     - 0.166 uA
+     - 0.212 uA
+     - 0.354 uA
+     - at most 1 uA
+     - cycle
+     - schematic
+   * - Node fall in the 100 us after the falling EN edge, 20 and 200 uA
+     - 0.59 mV
+     - 0.59 / 0.68 mV
+     - 1.11 mV
+     - at most 10 mV
      - cycle
      - schematic
    * - VOUT 4 ms into sleep, node at 1.4 V
      - 0.012 mV
      - 0.018 mV
-     - 0.035 mV
+     - 0.034 mV
      - at most 50 mV
      - sleep
      - schematic
@@ -274,16 +295,16 @@ the same netlist on a slow ramp.
      - recharge
      - schematic
    * - Highest VOUT in that second burst
-     - 0.802 V
-     - 0.803 V
-     - 0.819 V
+     - 0.804 V
+     - 0.804 V
+     - 0.820 V
      - at most 0.84 V
      - recharge
      - schematic
    * - Highest supply current while the node charges from zero to 1.45 V, EN low
      - 0.515 uA
      - 0.628 uA
-     - 0.939 uA
+     - 0.919 uA
      - at most 1 uA
      - powerup
      - schematic
@@ -303,25 +324,32 @@ the same netlist on a slow ramp.
      - schematic
    * - VREF shift 1 us after an EN edge, node at 1.6 V
      - 0.33 mV
-     - 0.39 mV
-     - 0.62 mV
+     - 0.37 mV
+     - 0.61 mV
      - at most 1 mV (stretch)
      - kick
      - schematic
    * - VREF2 shift 1 us after an EN edge, node at 1.6 V
-     - 2.21 mV
-     - 2.21 mV
-     - 8.22 mV
+     - 2.81 mV
+     - 2.81 mV
+     - 7.64 mV
      - at most 2 mV (stretch), **missed**
      - kick
      - schematic
-   * - Model Vhigh against the transistors, magnitude
-     - 0.85 mV
-     - 2.68 mV
-     - 7.48 mV
-     - at most 10 mV
+   * - Model Vhigh minus the transistors' Vhigh
+     - +3.90 mV
+     - +4.40 mV
+     - +5.45 mV
+     - at most 10 mV in magnitude
      - model
      - model and schematic
+   * - Model Vhigh
+     - 1.6022 V
+     - 1.6040 V
+     - 1.6129 V
+     - 1.50 to 1.70 V
+     - model
+     - model
 
 The typical LDO output is the tt point at 20 uA and a 1.4 V node.
 
@@ -333,11 +361,11 @@ sigma, in the next section:
   (13 mV at the node).
 * The disable lag at 200 uA is 80.3 mV at best against 30 mV, because VREF sags while
   the node falls at 180 mV/us.
-* The VREF2 shift at an EN edge is 2.21 mV at best against its 2 mV stretch goal, and
-  8.22 mV at ss_cold.
+* The VREF2 shift at an EN edge is 2.81 mV at best against its 2 mV stretch goal, and
+  7.64 mV at ss_cold.
 
-Three met rows have little margin at ss_cold: the power-up current (0.939 of 1 uA),
-the 200 uA burst error (38.5 of 40 mV) and the 200 uA settling (984 of 1000 ns).
+Three met rows have little margin at ss_cold: the power-up current (0.919 of 1 uA),
+the 200 uA burst error (38.3 of 40 mV) and the 200 uA settling (982 of 1000 ns).
 
 Mismatch and yield
 ------------------
@@ -348,8 +376,8 @@ outside which about 0.3% of parts fall for a normal spread. The corner figures a
 are those of a part without mismatch.
 
 The transistor figures come from the 30 fixed-seed mismatch samples of the
-thresholds bench at tt in the CI run of 9d06bc6 (threshold core extracted, labelled
-schematic). A sigma from 30 samples is itself known only to within 0.796 to 1.344
+thresholds bench at tt in the sign-off run of the table above (threshold core
+extracted, labelled schematic), read from each sample's output. A sigma from 30 samples is itself known only to within 0.796 to 1.344
 times its value (95%, chi-square with 29 degrees of freedom), which the table gives
 as an interval. The model figures come from the million parts a corner of
 doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
@@ -375,12 +403,24 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - 1.521 to 1.683 V
      - 1.50 to 1.70 V
      - yield record, model
+   * - Vlow, transistors
+     - 1.1912 V
+     - 20.4 mV (95% interval 16.2 to 27.4 mV)
+     - 1.130 to 1.252 V
+     - 1.13 to 1.27 V
+     - thresholds bench, schematic
    * - Vlow, model
      - 1.1982 V
      - 20.7 mV
      - 1.136 to 1.260 V
      - 1.13 to 1.27 V
      - yield record, model
+   * - Hysteresis, transistors
+     - 0.404 V
+     - 9.5 mV
+     - 0.375 to 0.432 V
+     - at least 0.32 V
+     - thresholds bench, schematic
    * - Hysteresis, model
      - 0.404 V
      - 10.2 mV
@@ -388,11 +428,8 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - at least 0.32 V
      - yield record, model
 
-The transistors' mean is printed on the Vhigh histogram below, whose 30 samples give
-the same 24.7 mV sigma as the CI run. The CI run gives no Vlow sigma. A
-``signoff sim`` run of the same 30 samples on the circuits of e74f51d, with the
-thresholds bench's earlier 5.6 ms ramp, gave a Vlow sigma of 20.4 mV, for which the
-specification sets no limit. The model's hysteresis sigma is small beside those of
+The sign-off holds only the Vhigh sigma to a limit, and the specification sets none
+for the Vlow and hysteresis sigmas. The model's hysteresis sigma is small beside those of
 the thresholds, because VREF is shared by both thresholds and the two comparator
 offsets of a part are strongly correlated (0.99 in the 30 block samples at each
 corner).
@@ -511,7 +548,7 @@ Power-up from zero
 
 While the node charges from zero, RDY holds EN low until the reference has run for
 about 50 us (tt) and the comparator's input pair has headroom. Until RDY rises, the
-LDO's pass gate is held at the node. The IP then draws at most 0.94 uA up to a
+LDO's pass gate is held at the node. The IP then draws at most 0.92 uA up to a
 1.45 V node (powerup bench, all corners), so your harvester must supply more than
 that at every node level, or the node will stop short of Vhigh. A harvester weaker
 than the 100 kOhm testbench source has not been simulated. The startup bench
@@ -521,24 +558,17 @@ That count starts at a 0.6 V node, under which no hv device conducts.
 Below 1.0 V
 ~~~~~~~~~~~
 
-What the IP does with the node below 1.0 V has been simulated in two cases only, and
-neither has a limit.
+What the IP does with the node below 1.0 V has been simulated in one case only, which
+has no limit.
 
 During power-up, the cycle bench at tt shows VOUT rising to 0.14 V while the node
 passes about 0.6 V, with EN low, before it returns to ground. Your load on VOUT must
 tolerate this.
 
-After a 200 uA burst at tt the node went on falling once EN had fallen at 1.110 V. It
-reached 0.923 V 40 us after the edge and stayed under 1.0 V for 64 us. VOUT took
-75 us to fall under 10 mV. After a 20 uA burst the node fell to 1.003 V. In both
-records a second burst followed. The current after the edge is the LDO's own. In a
-copy of the cycle deck at tt and 200 uA with a 0 V source in each block's supply,
-the LDO drew 34 uA 0.1 us after the falling EN edge, 17 uA after 10 us and 7.7 uA
-after 60 us, while every other block drew under 0.2 uA. Its pass gate sat near
-0.5 V, so the pass device kept conducting into the VOUT pull-down while the error
-amplifier's tail current decayed. That is about 1.5 nC a burst, which the harvester
-must give back before the next enable. No row of the specification covers it, and it
-has been traced at tt only.
+After the falling EN edge the LDO is shut down within a few microseconds, so the node
+stops falling with the load. In the cycle bench the node fell at most 1.11 mV in the
+100 us after the edge, and the IP drew 0.17 to 0.38 uA 2 us after it, at every corner
+and both loads (the sign-off run of the table above).
 
 A node held below 1.1 V for long, a node that falls below the disable level because
 the harvester stops, and the regulation of the LDO below a 1.1 V node have not been

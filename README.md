@@ -35,45 +35,47 @@ The user guide, with pin and operating tables, the electrical characteristics ov
 
 ## Results
 
-The figures below are from `signoff run signoff/yelgate.toml` in the clean-clone CI run (`bash .ci/run`) of commit 9d06bc6, on the netlists in circuit/ as committed. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. The corners are tt (tt MOS at 27 C), ss_cold (ss MOS with wcs passives and HBT at 0 C) and ff_hot (ff MOS with bcs passives and HBT at 70 C). Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
+The figures below are from `signoff run signoff/yelgate.toml` on the circuits and benches of commit ff9233b, run on 8 cores, on the netlists in circuit/ as committed. The model rows come from the model and its ramp of the whole IP. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. The corners are tt (tt MOS at 27 C), ss_cold (ss MOS with wcs passives and HBT at 0 C) and ff_hot (ff MOS with bcs passives and HBT at 70 C). Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Sleep current, node at 1.4 V | at most 400 nA | 221.6 nA | | | sleep |
+| Sleep current, node at 1.4 V | at most 400 nA | 221.7 nA | | | sleep |
 | Sleep current, node at 1.4 V, 70 C (stretch) | at most 300 nA | 268.0 nA | | | sleep |
-| VOUT 4 ms into sleep | at most 50 mV | 0.018 mV | 0.012 mV | 0.035 mV | sleep |
-| Highest supply current while the node charges to 1.45 V, EN low | at most 1 uA | 0.628 uA | 0.939 uA | 0.515 uA | powerup |
+| VOUT 4 ms into sleep | at most 50 mV | 0.018 mV | 0.012 mV | 0.034 mV | sleep |
+| Highest supply current while the node charges to 1.45 V, EN low | at most 1 uA | 0.628 uA | 0.919 uA | 0.515 uA | powerup |
 | Vhigh, slow rise | 1.50 to 1.70 V | 1.5996 V | 1.5983 V | 1.6074 V | thresholds |
 | Vlow, slow fall | 1.13 to 1.27 V | 1.1964 V | 1.1947 V | 1.2029 V | thresholds |
 | Hysteresis | at least 0.32 V | 0.403 V | 0.404 V | 0.405 V | thresholds |
 | Vhigh sigma, 30 fixed-seed samples | at most 20 mV | **24.7 mV, missed** | | | thresholds |
 | LDO output, 20 and 200 uA, node 1.1 to 1.8 V | 0.76 to 0.84 V | 0.795 to 0.806 V over the three corners | | | ldo |
-| LDO phase margin, same points | at least 45 deg | 64.5 to 82.8 deg | 72.9 to 115.3 deg | 55.0 to 59.3 deg | ldo |
+| LDO phase margin, same points | at least 45 deg | 64.5 to 82.7 deg | 72.9 to 115.3 deg | 54.9 to 59.3 deg | ldo |
 | LDO gain margin, same points | at least 10 dB | 14.4 to 27.3 dB | 14.7 to 27.5 dB | 14.1 to 27.0 dB | ldo |
-| VOUT error in the burst, 20 / 200 uA | at most 40 mV | 12.5 / 36.7 mV | 13.9 / 38.5 mV | 7.6 / 31.6 mV | cycle |
-| Highest VOUT from enable to 1 us after disable, 20 / 200 uA | at most 0.84 V | 0.812 / 0.801 V | 0.809 / 0.795 V | 0.836 / 0.807 V | cycle |
+| VOUT error in the burst, 20 / 200 uA | at most 40 mV | 12.5 / 36.7 mV | 13.9 / 38.3 mV | 7.6 / 31.5 mV | cycle |
+| Highest VOUT from enable to 1 us after disable, 20 / 200 uA | at most 0.84 V | 0.812 / 0.800 V | 0.809 / 0.795 V | 0.837 / 0.805 V | cycle |
 | Node at the rising EN edge on the harvester's slope | 1.50 to 1.70 V | 1.629 V | 1.639 V | 1.632 V | cycle |
 | VREF at the rising EN edge | 0.36 to 0.44 V | 0.4001 V | 0.3992 V | 0.4023 V | cycle |
 | Rising and falling EN edges in one cycle | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | cycle |
-| LDO settling, 20 / 200 uA | at most 1000 ns | 451 / 663 ns | 882 / 984 ns | 268 / 670 ns | cycle |
+| LDO settling, 20 / 200 uA | at most 1000 ns | 450 / 661 ns | 880 / 982 ns | 267 / 678 ns | cycle |
 | Disable lag under the static Vlow, 200 uA | at most 30 mV | **86.3 mV** | **80.3 mV** | **88.5 mV** | cycle |
 | Node at the falling EN edge, 20 / 200 uA | at most 1.27 V | 1.177 / 1.110 V | 1.192 / 1.115 V | 1.173 / 1.113 V | cycle |
+| IP supply current 2 us after the falling EN edge, 20 / 200 uA | at most 1 uA | 0.228 / 0.212 uA | 0.172 / 0.166 uA | 0.381 / 0.354 uA | cycle |
+| Node fall in the 100 us after the falling EN edge, 20 / 200 uA | at most 10 mV | 0.59 / 0.68 mV | 0.59 / 0.60 mV | 0.71 / 1.11 mV | cycle |
 | VREF 50 us after a 1 us / 1 ms ramp, over its running value | 0.99 to 1.01 | 1.0026 / 1.0000 | 1.0085 / 0.9997 | 0.9990 / 1.0000 | startup |
 | EN edges below a 1.45 V node, 1 us and 1 ms ramps | 0 | 0 | 0 | 0 | startup |
 | VOUT before a second burst, after a 4 ms recharge | at most 50 mV | 0.015 mV | 0.011 mV | 0.028 mV | recharge |
-| Highest VOUT in that second burst | at most 0.84 V | 0.803 V | 0.802 V | 0.819 V | recharge |
-| VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.39 mV | 0.62 mV | 0.33 mV | kick |
-| VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.21 mV** | **8.22 mV** | **2.45 mV** | kick |
-| Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.66 mV | 0.84 mV | 0.88 mV | drift |
-| Model Vhigh against the transistors | at most 10 mV | 2.68 mV | 0.85 mV | 7.48 mV | model |
+| Highest VOUT in that second burst | at most 0.84 V | 0.804 V | 0.804 V | 0.820 V | recharge |
+| VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.37 mV | 0.61 mV | 0.33 mV | kick |
+| VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.81 mV** | **7.64 mV** | **3.22 mV** | kick |
+| Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.70 mV | 0.83 mV | 0.94 mV | drift |
+| Model Vhigh minus the transistors' Vhigh | at most 10 mV in magnitude | +4.40 mV | +3.90 mV | +5.45 mV | model |
+| Model Vhigh | 1.50 to 1.70 V | 1.6040 V | 1.6022 V | 1.6129 V | model |
+| Model tap level minus SENSE 0.5 us before the edge | none | +0.10 mV | +0.13 mV | +0.10 mV | model |
 
 The open rows stand in signoff/pending, and the attempts to close them are recorded in doc/failures.rst:
 
 - The Vhigh sigma of 30 fixed-seed samples is 24.7 mV against 20 mV, most of it from the mismatch of VREF.
 - The disable lag at 200 uA is 80 to 89 mV against 30 mV, most of it from VREF sagging while the node falls.
-- The VREF2 shift after an EN edge misses its 2 mV stretch goal at every corner, and that row gates nothing.
-- The IP's supply current 2 us after the falling EN edge (off_current) has no figure in this run, which came before the row was added.
-- The node's fall after the falling EN edge (node_fall_after_disable) has no figure in this run either, for the same reason.
+- The VREF2 shift 1 us after an EN edge misses its 2 mV stretch goal at every corner, and that row gates nothing.
 - The lower-threshold second channel is not designed.
 
 ## Threshold model
@@ -104,7 +106,7 @@ The reference, the divider and the comparator's input pair are drawn by short kl
 
 In signoff/yelgate.toml all three drawn blocks are simulated as extracted (C only), so every whole-circuit row runs on the extracted threshold core, while the comparator, the enable buffer, the LDO and the top-level wires stay schematic with estimated wire loads. The extracted rhigh bodies are nets held only by wiring capacitance, which the default solver refactored at every iteration, so the configuration runs KLU. The reference is simulated from build/extracted/reference_selft0.spice, Magic's netlist with the schematic's `selft=0` on the npn13G2, which `make layout` writes. The divider's configuration also holds the planted layout fault: the TAPH tap drawn one unit too high, which its ratio row catches (LVS finds it as well). The no_startup fault leaves the start-up device out of both the reference's schematic and its layout.
 
-The vref_leg_resistor fault is a slip in typing the length of XRb, the VREF leg's summing resistor to ground, as 4939 um in place of 4339 um in both the reference's schematic and its layout, which makes VREF 8% high. The vhigh row catches it, and reference_startup catches no_startup. In the CI run of 9d06bc6 the sign-off's faults check caught both planted faults of signoff/yelgate.toml.
+The vref_leg_resistor fault is a slip in typing the length of XRb, the VREF leg's summing resistor to ground, as 4939 um in place of 4339 um in both the reference's schematic and its layout, which makes VREF 8% high. The vhigh row catches it on the transistors and the model_vhigh_level row in the model, and reference_startup catches no_startup. In the sign-off run of the results table the faults check caught all three planted faults of signoff/yelgate.toml: vref_leg_resistor moved Vhigh to 1.7424 to 1.7503 V and the model's Vhigh to 1.7328 to 1.7435 V, and no_startup left VREF at under 2% of its running value.
 
 ![Input pair](doc/img/layout_input_pair.png) ![Divider](doc/img/layout_divider.png) ![Reference](doc/img/layout_reference.png)
 
