@@ -465,7 +465,8 @@ Typical curves
 --------------
 
 The PNGs below are written by ``scripts/datasheet.py`` from the sign-off output of
-the CI run of 9d06bc6 (``make datasheet`` on its build/signoff/yelgate). Each picture
+the run of the electrical characteristics (``make datasheet`` on its
+build/signoff/yelgate). Each picture
 names its bench, corner and view.
 
 .. figure:: img/cycle.png
@@ -540,8 +541,8 @@ characterized range. A larger capacitor slows the fall and shortens the lag, and
 smaller one does the opposite. Note that only 1.1 nF has been simulated.
 
 Between bursts the harvester must recharge the capacitor from Vlow to Vhigh while the
-IP sleeps. With the testbench harvester the next enable came 152 us after the first at
-20 uA and 192 us after it at 200 uA (cycle bench, tt).
+IP sleeps. With the testbench harvester the next enable came 107 us after the first at
+20 uA and 106 us after it at 200 uA (cycle bench, tt).
 
 Power-up from zero
 ~~~~~~~~~~~~~~~~~~
