@@ -483,7 +483,7 @@ falls from 1.629 V to 1.177 V and to 1.110 V respectively.
    Vhigh on a 0.1 mV/us rise and Vlow on a 0.1 mV/us fall at 0, 27 and 70 C, with
    the process and passives of each corner (drift bench, schematic).
 
-Vhigh moves by 0.66, 0.84 and 0.88 mV over 0 to 70 C at tt, ss_cold and ff_hot, and
+Vhigh moves by 0.70, 0.83 and 0.94 mV over 0 to 70 C at tt, ss_cold and ff_hot, and
 Vlow by 1.45, 1.39 and 0.63 mV.
 
 .. figure:: img/ldo_vout.png
@@ -511,7 +511,7 @@ The model's Vhigh sigma at tt is 27.3 mV in the 10,000 parts of the histogram (2
 in the million parts of the yield record) against the 24.66 mV of the transistors.
 That difference is within sampling, because the 95% interval of a sigma of 24.66 mV
 from 30 samples runs from 19.6 to 33.2 mV. The model row of the table comes from the
-model bench of the same CI run at each corner (model against the whole IP on a slow
+model bench of the same sign-off run at each corner (model against the whole IP on a slow
 ramp, threshold core extracted).
 
 Application notes
