@@ -309,7 +309,8 @@ the sign-off run that the README gives.
 Review of commit bdb3eba
 ------------------------
 
-A review of commit bdb3eba found four faults. Figures are from the schematic LDO.
+A review of commit bdb3eba found four faults. Figures are from the schematic LDO and
+the extracted threshold core, in the sign-off run of ff9233b unless a bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -326,17 +327,20 @@ A review of commit bdb3eba found four faults. Figures are from the schematic LDO
      - Drains the node after every burst
      - A shutdown window after the falling edge, in which NBIAS is emptied and the
        pass gate is held at the node (doc/failures.rst)
-     - The cycle rows off_current and node_fall_after_disable, and
-       bench/block/ldo_stop.sp. block_ldo_stop: 0.015 to 0.018 uA 2 us after the
-       edge at tt, ss_cold and ff_hot and node levels of 1.1 to 1.8 V
+     - The cycle rows off_current and node_fall_after_disable: 0.17 to 0.38 uA 2 us
+       after the edge and a fall of at most 1.11 mV at every corner and both loads.
+       block_ldo_stop: the LDO draws 0.005 to 0.012 uA 2 us after the edge at tt,
+       ss_cold and ff_hot and node levels of 1.1 to 1.8 V
    * - B2
      - The model takes VREF at the corner supply (1.1, 1.4 or 1.8 V) instead of at
        the node level where each threshold trips, so a model with its comparator
        term dropped or its sign flipped also met the 10 mV row
      - Row passes for the wrong reason
      - VREF taken at the Vhigh and Vlow node levels, the comparator testbench biased
-       from the reference's own PBIAS, and the residual at the tap printed
-     - The model bench
+       from one PBIAS unit carrying the reference testbench's unit current at the same
+       node level, and the residual at the tap printed
+     - The model bench: model minus transistors +4.40, +3.90 and +5.45 mV at tt,
+       ss_cold and ff_hot, tap residual +0.10, +0.13 and +0.10 mV
    * - B3
      - The planted fault could not move the model, because bench/model_ramp.sp
        stopped at 1.68 V and the model bench stopped with "EN never rose on the
@@ -344,7 +348,8 @@ A review of commit bdb3eba found four faults. Figures are from the schematic LDO
      - Fault not caught
      - The ramp runs to 1.80 V, and the new row model_vhigh_level (1.50 to 1.70 V)
        has the fault entry vref_leg_resistor_model aimed at it
-     - The sign-off's faults check
+     - The sign-off's faults check: the fault moved the model's Vhigh to 1.7328 to
+       1.7435 V, outside 1.50 to 1.70 V
    * - B4
      - The yield interval covers only the randomness of the draws
      - Yield reads as better known than it is

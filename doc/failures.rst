@@ -826,18 +826,20 @@ Attempts:
 
 Fix: the shutdown window of attempt 2, with XCT to the node, a 0.5/2 um XNT, 1/0.4 um
 gate-hold devices, a 0.5/0.5 um ENB switch on the NBIAS side and a 0.5/1 um window
-switch. ``signoff sim
-signoff/yelgate.toml cycle --corner tt,ss_cold,ff_hot`` on the extracted threshold
-core and the schematic LDO gave:
+switch. The sign-off run of ff9233b (extracted threshold core, schematic LDO) gave the
+figures below, and a power-up current of 0.919 uA at ss_cold.
 
 =========  =======================  ==================  ====================  ==================
 Corner     IP current 2 us after    Node fall in        Settling, 20 / 200    Burst error, 20 /
            the edge, 20 / 200 uA    100 us, 20 / 200    uA                    200 uA
 =========  =======================  ==================  ====================  ==================
-tt         0.229 / 0.213 uA         0.72 / 0.90 mV      451 / 661 ns          12.5 / 36.7 mV
-ss_cold    0.172 / 0.166 uA         0.69 / 0.80 mV      881 / 983 ns          13.9 / 38.1 mV
-ff_hot     0.399 / 0.349 uA         0.84 / 1.25 mV      268 / 678 ns          7.6 / 31.5 mV
+tt         0.228 / 0.212 uA         0.59 / 0.68 mV      450 / 661 ns          12.5 / 36.7 mV
+ss_cold    0.172 / 0.166 uA         0.59 / 0.60 mV      880 / 982 ns          13.9 / 38.3 mV
+ff_hot     0.381 / 0.354 uA         0.71 / 1.11 mV      267 / 678 ns          7.6 / 31.5 mV
 =========  =======================  ==================  ====================  ==================
 
 The settling and burst error at ss_cold are as they were before the change (882 / 984 ns
-and 13.9 / 38.5 mV in the same bench on the landed circuits).
+and 13.9 / 38.5 mV in the cycle bench on the circuits of bdb3eba). The VREF2 shift 1 us
+after an EN edge (a stretch row) moved from 2.21, 8.22 and 2.45 mV to 2.81, 7.64 and
+3.22 mV at tt, ss_cold and ff_hot with the change. Which part of the shutdown window
+moves it has not been traced, and the row stays open.
