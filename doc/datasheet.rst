@@ -398,9 +398,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - sigma at most 20 mV, **missed**
      - thresholds bench, schematic
    * - Vhigh, model
-     - 1.6023 V
-     - 27.0 mV
-     - 1.521 to 1.683 V
+     - 1.6040 V
+     - 27.1 mV
+     - 1.523 to 1.685 V
      - 1.50 to 1.70 V
      - yield record, model
    * - Vlow, transistors
@@ -410,9 +410,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - 1.13 to 1.27 V
      - thresholds bench, schematic
    * - Vlow, model
-     - 1.1982 V
-     - 20.7 mV
-     - 1.136 to 1.260 V
+     - 1.1967 V
+     - 20.8 mV
+     - 1.134 to 1.259 V
      - 1.13 to 1.27 V
      - yield record, model
    * - Hysteresis, transistors
@@ -422,9 +422,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - at least 0.32 V
      - thresholds bench, schematic
    * - Hysteresis, model
-     - 0.404 V
+     - 0.407 V
      - 10.2 mV
-     - 0.374 to 0.435 V
+     - 0.377 to 0.438 V
      - at least 0.32 V
      - yield record, model
 
@@ -439,8 +439,7 @@ within their limits. It is given for each corner with the range that follows fro
 the block sigmas: the yield with every block sigma at 0.796 and at 1.344 times its
 30-sample value. That range is far wider than the randomness of the million draws,
 whose 95% interval is under 0.01% wide. All the yield figures come from the model, on
-block parameters whose circuits, testbenches and layouts are those of 9d06bc6 (the
-record doc/yield.rst, ``python3 scripts/yield.py --report-only``).
+block parameters made on commit ff9233b by ``make yield`` (the record doc/yield.rst).
 
 .. list-table::
    :header-rows: 1
@@ -449,14 +448,14 @@ record doc/yield.rst, ``python3 scripts/yield.py --report-only``).
      - Untrimmed yield
      - Range, block sigmas at 0.796 to 1.344 times
    * - tt
-     - 99.914%
-     - 99.998% to 98.641%
+     - 99.903%
+     - 99.997% to 98.558%
    * - ss_cold
-     - 99.835%
-     - 99.993% to 98.201%
+     - 99.839%
+     - 99.993% to 98.188%
    * - ff_hot
-     - 99.858%
-     - 99.991% to 98.415%
+     - 99.909%
+     - 99.996% to 98.666%
 
 Note that the Vhigh sigma row, at most 20 mV, is a separate limit from the yield, and
 the design misses it.
@@ -507,7 +506,7 @@ that corner reads up to 115 deg.
    core extracted) beside 10,000 parts drawn from the model with the tt parameters
    of doc/yield_parameters.csv.
 
-The model's Vhigh sigma at tt is 27.3 mV in the 10,000 parts of the histogram (27.0 mV
+The model's Vhigh sigma at tt is 27.4 mV in the 10,000 parts of the histogram (27.1 mV
 in the million parts of the yield record) against the 24.66 mV of the transistors.
 That difference is within sampling, because the 95% interval of a sigma of 24.66 mV
 from 30 samples runs from 19.6 to 33.2 mV. The model row of the table comes from the

@@ -1,6 +1,7 @@
 """Yield record tests"""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -105,7 +106,7 @@ def test_the_committed_parameters_name_their_commit_and_sample_count():
     print("yield: doc/yield_parameters.csv holds every corner, its commit and 30 samples")
     saved, made_on, count = record.saved_parameters(record.PARAMETERS, record.CORNERS, 0)
     assert [p.corner for p in saved] == list(record.CORNERS)
-    assert "9d06bc6" in made_on
+    assert re.fullmatch(r"commit [0-9a-f]{7,40}, tree clean", made_on)
     assert count == 30
 
 

@@ -92,7 +92,7 @@ Each figure is taken with the node where its threshold trips. The reference test
 
 The model bench (`signoff sim signoff/yelgate.toml model --corner tt`) simulates those block testbenches on the configured netlists of the corner, builds the model from their figures, then ramps the whole IP through Vhigh (bench/model_ramp.sp, 0.1 mV/us from 1.55 to 1.68 V, then 1 mV/us to 1.80 V). It prints the model's Vhigh against the transistors' as `model.vhigh_error_mv`, which the row model_vhigh holds to 10 mV, with its sign, and beside it the residual at the tap: the model's trip level VREF,high + Vos,sleep against SENSE 0.5 us before the rising EN edge (`model.vhigh_tap_residual_mv`), read there because at the edge the divider has already begun to switch to its burst tap. The row model_vhigh_level holds the model's own Vhigh to the specification's 1.50 to 1.70 V, so that a fault in a block shows in the model. The bench exits non-zero when a testbench fails or leaves out a figure.
 
-`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws a million parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. Because a sigma from 30 samples is itself uncertain, the record also gives the yield with every block sigma at 0.796 and 1.344 times its value, the ends of its 95% chi-square interval. The datasheet's Vhigh histogram reads those parameters. In the record now in doc/yield.rst, whose parameters come from the circuits of 9d06bc6, the model's untrimmed yield is 99.914% at tt, 99.835% at ss_cold and 99.858% at ff_hot.
+`make yield` (scripts/yield.py, outside CI) takes the block sigmas from 30 fixed-seed samples of the same block testbenches on the kit's mismatch models at each corner, draws a million parts a corner from the model, and writes the untrimmed threshold yield to doc/yield.rst and the parameters to doc/yield_parameters.csv. Because a sigma from 30 samples is itself uncertain, the record also gives the yield with every block sigma at 0.796 and 1.344 times its value, the ends of its 95% chi-square interval. The datasheet's Vhigh histogram reads those parameters. In the record now in doc/yield.rst, made on commit ff9233b, the model's untrimmed yield is 99.903% at tt, 99.839% at ss_cold and 99.909% at ff_hot, and 98.56%, 98.19% and 98.67% with every block sigma at 1.344 times its value.
 
 ## Layout of the threshold core
 
@@ -121,7 +121,7 @@ The project needs the `signoff` command, ngspice with the kit's OSDI models, and
 | `make sim` | draws the threshold core, then runs the charge-and-burst cycle at the typical corner on it and prints each figure with the verdict of each row (about 10 minutes). It exits non-zero while a row of the cycle misses at tt, as disable_lag does now (it stands in signoff/pending). |
 | `make layout` | draws the threshold core into build/gds, and writes the extracted reference with the schematic's `selft=0` on its npn13G2 (build/extracted/reference_selft0.spice) |
 | `make test` | runs what CI runs: the unit tests, the layouts, `signoff run` on signoff/input_pair.toml, signoff/divider.toml, signoff/reference.toml and signoff/yelgate.toml, and the open items |
-| `make yield` | takes block mismatch sigmas at each corner from 30 fixed-seed samples of the block testbenches, and writes the model's untrimmed threshold yield to doc/yield.rst (about an hour on 4 cores, outside CI) |
+| `make yield` | takes block mismatch sigmas at each corner from 30 fixed-seed samples of the block testbenches, and writes the model's untrimmed threshold yield to doc/yield.rst (80 minutes on 4 cores for the record now committed, outside CI) |
 | `make datasheet` | redraws the curves of doc/datasheet.rst in doc/img from the last `signoff run signoff/yelgate.toml` |
 | `make crossings` | runs every block testbench at four corner crossings outside the sign-off corners and writes doc/crossings.rst (about 15 minutes, outside CI) |
 
