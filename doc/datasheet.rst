@@ -90,7 +90,8 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``signoff run signoff/yelgate.toml`` on the circuits and benches
-of commit ff9233b, unless the row names another run. Corners: tt is tt MOS at 27 C.
+of commit ff9233b, unless the row names another run. The clean-clone CI run of
+ce6aadd gave the same figures. Corners: tt is tt MOS at 27 C.
 ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
 passives and HBT at 70 C. Minimum and maximum are taken over the three corners only,
 and typical is tt. The spread from mismatch is given as a sigma in the next section.
