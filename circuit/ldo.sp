@@ -81,7 +81,7 @@ XNW WINDOW HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; long inverter
 * Keep the ENB switch on the NBIAS side and small, because in sleep it adds its
 * capacitance to NBIAS, which XP3 charges at 0.1 nA before the first burst.
 XNDE NBIAS ENB DRAIN_D VSS sg13_hv_nmos w=0.5u l=0.5u ; off through the burst
-XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=0.5u l=1u ; empties NBIAS within about 0.3 us at ss_cold, little leakage at ff_hot
+XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=0.5u l=1u ; small, yet the LDO draws 5 nA 2 us after the edge at ss_cold and a 1.1 V node, and little leakage at ff_hot
 XPG2 LIFT HOLD VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; holds the gate against the few uA of XCC drag as XPD empties VOUT, small for little pull on the gate at power-up
 XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=1u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node and the operating point converges
 
