@@ -34,14 +34,14 @@ class Parameters:
     offset_correlation: float = 0.0  # sleep against burst offset of one comparator
 
 
+def vhigh_at_tap(p):
+    """SENSE level at which the comparator trips in sleep."""
+    return p.vref + p.offset_sleep_mv * 1e-3
+
+
 def vhigh(p):
     """Node level at which a slowly rising node trips the comparator in sleep."""
-    return (p.vref + p.offset_sleep_mv * 1e-3) / p.taph
-
-
-def vhigh_at_tap(p):
-    """SENSE level at which the comparator trips in sleep, the numerator of vhigh."""
-    return p.vref + p.offset_sleep_mv * 1e-3
+    return vhigh_at_tap(p) / p.taph
 
 
 def vlow(p, fall_v_per_us=0.0):

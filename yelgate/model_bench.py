@@ -16,7 +16,8 @@ import sys
 from pathlib import Path
 
 from yelgate import model
-from yelgate.measure import MeasureError, logic_edges, read_wrdata, value_at
+from yelgate.measure import MeasureError, read_wrdata, value_at
+from yelgate.post import first_rise
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -173,13 +174,11 @@ def edge_levels(record):
     node down.
     """
     time = record["scale"]
-    rises = [edge for edge, direction in logic_edges(time, record["en"], record["vstore"]) if direction > 0]
-    if not rises:
-        raise MeasureError("EN never rose on the ramp")
-    before = rises[0] - SENSE_LEAD_S
+    edge = first_rise(record)
+    before = edge - SENSE_LEAD_S
     return {
-        "vhigh_transistor": value_at(time, record["vstore"], rises[0]),
-        "vref_at_edge": value_at(time, record["vref"], rises[0]),
+        "vhigh_transistor": value_at(time, record["vstore"], edge),
+        "vref_at_edge": value_at(time, record["vref"], edge),
         "vhigh_before_edge": value_at(time, record["vstore"], before),
         "sense_before_edge": value_at(time, record["sense"], before),
     }

@@ -37,10 +37,15 @@ def _ramp_edges(record):
     return rises, falls
 
 
+def first_rise(record):
+    """Time of the first rising EN edge of a ramp, failing if EN never rose."""
+    rises, _ = _ramp_edges(record)
+    return rises[0]
+
+
 def rising_level(record):
     """Node level at the first rising EN edge of a ramp that only rises."""
-    rises, _ = _ramp_edges(record)
-    return value_at(record["scale"], record["vstore"], rises[0])
+    return value_at(record["scale"], record["vstore"], first_rise(record))
 
 
 def threshold_levels(record):
