@@ -7,6 +7,8 @@ Run by signoff after a deck, from the project root, as
 import os
 import sys
 
+import numpy as np
+
 from yelgate.measure import (MeasureError, logic_edges, lowest_value, peak_value, read_wrdata, settling_time,
                              value_at, worst_deviation)
 
@@ -21,6 +23,11 @@ PEAK_AFTER_FALL_S = 1e-6
 OFF_CURRENT_AFTER_S = 2e-6
 NODE_FALL_WINDOW_S = 100e-6
 DRIFT_TEMPERATURES_C = (0, 27, 70)
+
+# The gap benches' load follows EN against half the node, so their edges are read
+# down to a 0.3 V node, well under the floor of the other benches.
+GAP_FLOOR_V = 0.3
+SLEEP_LEVEL_V = 1.0
 
 
 def _split(edges):
@@ -141,6 +148,24 @@ def early_edges(record, limit=EARLY_NODE_V):
     return sum(1 for edge in rises if value_at(time, node, edge) < limit)
 
 
+def gap_figures(record, floor=GAP_FLOOR_V, limit=EARLY_NODE_V):
+    """Node level at every rising EN edge of a node that sags and comes back."""
+    time, node = record["scale"], record["vstore"]
+    rises, _ = _split(logic_edges(time, record["en"], node, floor))
+    levels = [value_at(time, node, edge) for edge in rises]
+    charged = node >= SLEEP_LEVEL_V
+    if not charged.any():
+        raise MeasureError(f"the node never reached {SLEEP_LEVEL_V} V")
+    figures = {"node_lowest": float(node[int(np.argmax(charged)):].min()),
+               "rising_edges": len(levels),
+               "early_edges": sum(1 for level in levels if level < limit)}
+    if not levels:
+        return figures, "EN never rose"
+    figures["venable_lowest"] = min(levels)
+    figures["venable_highest"] = max(levels)
+    return figures, None
+
+
 def second_burst(record, before=BEFORE_ENABLE_S):
     """LDO output just before the second enable and its peak after it."""
     time, node, vout = record["scale"], record["vstore"], record["vout"]
@@ -172,6 +197,8 @@ def run(bench, directory):
         return drift_ramps(records)
     if bench == "recharge":
         return second_burst(_load(directory, "recharge.dat", ["vstore", "en", "vout"])), None
+    if bench == "gap":
+        return gap_figures(_load(directory, "gap.dat", ["vstore", "en"]))
     if bench == "startup":
         return {"early_edges": early_edges(_load(directory, "startup.dat", ["vstore", "en"]))}, None
     raise MeasureError(f"no bench called {bench}")
