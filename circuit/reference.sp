@@ -85,7 +85,14 @@ XNal ALIVE VSS VSS VSS sg13_hv_nmos w=0.5u l=10u ; off, leakage only
 XCal ALIVE VSS cap_cmim w=2u l=2u ; 7 fF beside about 13 fF of wiring, holds ALIVE low on a fast ramp
 XPiv START ALIVE VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current
 XNiv START ALIVE VSS VSS sg13_hv_nmos w=4u l=1u ; strong, so START falls at a low ALIVE
-XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; long, a kick weak enough to limit the overshoot
+XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=38u ; long, a kick weak enough that VREF settles from it within 50 us at ss_cold
+
+* collapse detector
+* On a node sagging in sleep VREF2 loses its headroom first, while ALIVE and TIMER keep
+* their charge and a fading VREF lets ROOM rise again. DEAD rises once VREF2 falls under
+* the core gate voltage plus about 90 mV, and holds the timer clear until VREF2 is back.
+XPdd DEAD PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=5u ; one PBIAS unit
+XNdd DEAD VREF2 VSS VSS sg13_hv_nmos w=0.5u l=10u ; 16 times the core density, trips near 0.57 V at tt and 0.64 V at ss_cold
 
 * ready timer
 * The timer runs from the core current, so RDY comes after VREF has settled from the
@@ -93,6 +100,7 @@ XNst PG START VSS VSS sg13_hv_nmos w=0.5u l=30u ; long, a kick weak enough to li
 * would delay the enable to a higher node at ss_cold.
 XPt TIMER PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit
 XNt TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while the core is dead
+XNtd TIMER DEAD VSS VSS sg13_hv_nmos w=0.5u l=1u ; clears the timer while VREF2 is low
 XCt TIMER VSS cap_cmim w=16u l=16u ; 390 fF
 XPi1 RDYB TIMER VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; long, little crowbar current on the slow edge
 XPh1 RDYB ROOM VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; NAND with the headroom detector

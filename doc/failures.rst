@@ -843,3 +843,59 @@ and 13.9 / 38.5 mV in the cycle bench on the circuits of bdb3eba). The VREF2 shi
 after an EN edge (a stretch row) moved from 2.21, 8.22 and 2.45 mV to 2.81, 7.64 and
 3.22 mV at tt, ss_cold and ff_hot with the change. Which part of the shutdown window
 moves it has not been traced, and the row stays open.
+
+EN rose far below Vhigh after the harvest stopped
+-------------------------------------------------
+
+With the node left to sag in sleep on the IP's own current (gap bench: 1.3 V, the
+source opened for 5 ms, then the 2.0 V / 100 kOhm harvester), EN rose at a 0.576 V
+node at tt and at 0.460 V at ff_hot, and at ff_hot again at 1.709 V once the harvester
+was back. With the node forced down to 0.5 V and back (sag bench) it rose at 0.550 V
+at tt and 0.707 V at ss_cold. Runs of ``signoff sim`` on the extracted core at every
+corner, on the reference of commit eaea7a7.
+
+Cause: below about 0.6 V the core current fades and VREF2, then VREF, fall towards
+zero. ALIVE and TIMER keep their charge, so START never fires and the timer is never
+cleared. ROOM fell correctly near a 0.81 V node at tt, but as VREF faded the copy of
+the pair regained headroom and ROOM rose again at a 0.60 V node, so RDY followed the
+node. The comparator then compared a quarter of the node with a dead VREF.
+
+Attempts, gap bench on the schematic unless noted:
+
+1. ALIVE and TIMER cleared by an inverter on VREF2 with a 0.5/100 um pull-up. At tt
+   the core was still running at a 0.6 V node with VREF2 near 0.4 V, so the inverter
+   never tripped and EN still rose at 0.576 V.
+2. A detector pulled up by half a PBIAS unit and pulled down by a 0.5/4 um NMOS on
+   VREF2, clearing the timer. EN rose only at Vhigh at tt, but DEAD tripped at a
+   0.61 V node and ROOM rose again at 0.60 V, 10 mV later.
+3. One PBIAS unit against a 0.5/20 um NMOS. The trip moved to VREF2 = 0.71 V at
+   ss_cold, only 60 mV under VREF2 in a burst, and on the harvester's rise the timer
+   then started at a 1.23 V node, so EN rose at 1.665 V.
+4. One PBIAS unit against a 0.5/10 um NMOS, so that the trip follows the core gate
+   voltage (16 times the core's current density, about 90 mV over NG). DEAD rose at
+   VREF2 = 0.569 / 0.640 / 0.485 V (nodes 0.636 / 0.723 / 0.537 V) at tt / ss_cold /
+   ff_hot, with VREF still 0.29 / 0.32 / 0.26 V, well over SENSE. Gap and sag rows met
+   at every corner.
+
+Drawn, the detector moved reference_startup at ss_cold and the 1 us ramp from 1.0085
+to 1.0100, and with DEAD beside START in the track order to 1.0108. Copies of that
+extracted netlist gave 1.0107 without XPdd, 1.0118 without XNdd and 1.0108 with XNtd
+held off, so the detector itself was not the cause. Restoring ALIVE's extracted
+coupling to its old values gave 1.0096: the wider device rows lengthened ALIVE's
+tracks, ALIVE rose later, START pulled PG down longer and VREF overshot further.
+VREF 50 us after the ramp lies on the tail of that overshoot, and the kick device
+set it: with XNst at 0.5 um wide and 30, 33, 35, 37 and 40 um long the copies gave
+1.0108, 1.0080, 1.0056, 1.0028 and 0.9962, and a 0.38/30 um device drawn gave 0.9889.
+Without XCal it read 1.0029 at ss_cold but 0.9891 at ff_hot.
+
+Fix: the detector of attempt 4, DEAD drawn beside TIMER and RDY away from START and
+the references, and XNst at 0.5/38 um. Drawn and extracted, startup read 1.0027 /
+0.99998, 1.0047 / 0.99898 and 0.99898 / 1.0000 at tt, ss_cold and ff_hot (1 us / 1 ms
+ramps), and the power-up current 0.717 / 0.954 / 0.556 uA. That current is a spike
+of about 100 ns at a 0.65 V node, whose height moved from 0.919 to 0.972 uA at ss_cold
+with the first drawn detector while the current around it was unchanged.
+
+The schematic reference does not start on the 1 us ramp at ss_cold (0.417) and
+ff_hot (0.002), with or without the detector: without the extracted wiring on ALIVE,
+the ramp couples ALIVE up to 0.56 V and START never fires. Only the extracted
+reference is signed off, and the schematic start is not repaired.

@@ -15,8 +15,9 @@ SIZES = {
     "XN2": (16, 5, 4),
     "XPb": (1, 5), "XPd1": (1, 5), "XPd2": (8, 0.45),
     "XPiv": (0.5, 4), "XPi1": (0.5, 4), "XPh1": (0.5, 4), "XPi2": (0.5, 10),
-    "XNbs": (4, 1.25), "XNbw": (1, 0.45), "XNal": (0.5, 10), "XNiv": (4, 1), "XNst": (0.5, 30),
+    "XNbs": (4, 1.25), "XNbw": (1, 0.45), "XNal": (0.5, 10), "XNiv": (4, 1), "XNst": (0.5, 38),
     "XNt": (0.5, 1), "XNi1": (0.5, 4), "XNh1": (0.5, 4), "XNi2": (0.5, 0.45),
+    "XPdd": (1, 5), "XNdd": (0.5, 10), "XNtd": (0.5, 1),
     "XRa": 6721, "XRb": 4339, "XRa2": 3364, "XRb2": 12258, "XRc": 1700,
     "XCs": (8, 8), "XCbe": (10, 10), "XCr": (8, 8), "XCr2": (10, 10),
     "XCpb": (10, 10), "XCal": (2, 2), "XCt": (16, 16),
@@ -40,6 +41,7 @@ PMOS_ROW = [
     ("XPb2", "p", "PBIAS", "PBIAS", "VSTORE"), ("XPd2", "p", "ROOM", "VREF", "DSRC"),
     ("XPiv", "p", "START", "ALIVE", "VSTORE"), ("XPi1", "p", "RDYB", "TIMER", "VSTORE"),
     ("XPh1", "p", "RDYB", "ROOM", "VSTORE"), ("XPi2", "p", "RDY", "RDYB", "VSTORE"),
+    ("XPdd", "p", "DEAD", "PBIAS", "VSTORE"),
 ]
 NMOS_ROW = [
     ("XNb1", "n", "PBIAS", "NG", "VSS"), ("XNb2", "n", "PBIAS", "NG", "VSS"),
@@ -49,6 +51,7 @@ NMOS_ROW = [
     ("XNiv", "n", "START", "ALIVE", "VSS"), ("XNt", "n", "TIMER", "START", "VSS"),
     ("XNi1", "n", "RDYB", "TIMER", "NAND1"), ("XNh1", "n", "NAND1", "ROOM", "VSS"),
     ("XNi2", "n", "RDY", "RDYB", "VSS"), ("XNst", "n", "PG", "START", "VSS"),
+    ("XNtd", "n", "TIMER", "DEAD", "VSS"), ("XNdd", "n", "DEAD", "VREF2", "VSS"),
 ]
 
 # Resistors (first end, second end), capacitors (top plate, bottom plate)
@@ -69,9 +72,9 @@ PORTS = ("VSTORE", "VREF", "VREF2", "PBIAS", "RDY", "VSS")
 # 25 us after RDY rose, and with RDYB beside VSS, RDY followed the node up to 0.79 V
 # in the first us of the ramp.
 TRACK_ORDER = ["VREF2", "VREF", "RS", "NG", "START", "NAND1", "BOOST", "VBE", "PG", "DSRC",
-               "PBIAS", "RDYB", "ROOM", "ALIVE", "TIMER", "RDY"]
+               "PBIAS", "RDYB", "ROOM", "ALIVE", "TIMER", "DEAD", "RDY"]
 BUS_ORDER = ["RDY", "VSS", "NG", "RS", "VBE", "VREF", "VREF2", "START", "NAND1", "BOOST",
-             "RDYB", "VSTORE", "PG", "PBIAS", "DSRC", "ROOM", "ALIVE", "TIMER"]
+             "RDYB", "VSTORE", "PG", "PBIAS", "DSRC", "ROOM", "ALIVE", "TIMER", "DEAD"]
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
