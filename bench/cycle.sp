@@ -14,7 +14,9 @@ Vfall fsrc 0 pwl(0 0 20u 1.45 100u 1.45 130u 1.75 150u 1.75 190u 1.32 310u 1.08)
 Rfall fsrc vstore {rfall}
 
 * storage capacitor, 1.1 nF
-Xstore vstore 0 cap_cmim w=856.3u l=856.3u
+* The store is held at the specification's value at every corner. A cap_cmim store would take
+* the corner's capacitance, 10% high at ss_cold, and slow the node's fall through the burst.
+Cstore vstore 0 1.1n
 
 * supply current of the IP, read outside it
 Vidd vstore vip 0

@@ -8,14 +8,23 @@ from yelgate.measure import MeasureError
 
 
 def synthetic_cycle(rise=180e-6, fall=190e-6, stop=300e-6, vout_final=0.8, tau=150e-9, vlow=1.2,
-                    extra_rise=None, off_tail=5e-6):
+                    extra_rise=None, off_tail=5e-6, second=(250e-6, 262e-6, 300e-9)):
     time = np.linspace(0, stop, int(round(stop * 1e9)) + 1)
     node = np.interp(time, [0, rise, fall, stop], [0.0, 1.6, vlow, 1.3])
-    enable = np.where((time >= rise) & (time < fall), node, 0.0)
+    bursts = [(rise, fall, tau)]
     if extra_rise is not None:
-        enable = np.where((time >= extra_rise) & (time < extra_rise + 1e-6), node, enable)
-    after = np.clip(time - rise, 0, None)
-    vout = np.where((time >= rise) & (time < fall + 20e-9), vout_final * (1 - np.exp(-after / tau)), 0.0)
+        bursts.append((extra_rise, extra_rise + 2e-6, tau))
+    if second is not None:
+        bursts.append(second)
+
+    # EN and an output that settles exponentially in each burst
+    enable = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for start, end, constant in bursts:
+        enable = np.where((time >= start) & (time < end), node, enable)
+        after = np.clip(time - start, 0, None)
+        vout = np.where((time >= start) & (time < end + 20e-9), vout_final * (1 - np.exp(-after / constant)), vout)
+
     vref = np.full_like(time, 0.4)
     after_fall = np.clip(time - fall, 0, None)
     idd = np.where(time < fall, 200e-6, 0.2e-6 + off_tail * np.exp(-after_fall / 1e-6))
@@ -44,6 +53,47 @@ def test_cycle_known_figures():
     assert figures["vout_error_mv"] == pytest.approx(800 * np.exp(-1e-6 / 150e-9), rel=0.05)
     assert figures["ioff_ua"] == pytest.approx(0.2 + 5 * np.exp(-2), rel=0.01)
     assert figures["node_fall_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_cycle_second_burst_known_figures():
+    print("cycle: the second burst settles twice as slowly as the first and is read on its own edges")
+    figures, problem = post.cycle_figures(synthetic_cycle(), slow_fall())
+    assert problem is None
+    assert figures["settle_second_ns"] == pytest.approx(300 * np.log(50), rel=0.02)
+    assert figures["vout_error_second_mv"] == pytest.approx(800 * np.exp(-1e-6 / 300e-9), rel=0.05)
+    assert figures["settle_ns"] == pytest.approx(150 * np.log(50), rel=0.02)
+    assert figures["vout_error_mv"] == pytest.approx(800 * np.exp(-1e-6 / 150e-9), rel=0.05)
+
+
+def test_cycle_second_burst_dip():
+    print("cycle: a 50 mV dip 8 us into the second burst sets its error and settling only")
+    figures, _ = post.cycle_figures(with_bumps(synthetic_cycle(), [(258e-6, 0.75)]), slow_fall())
+    assert figures["vout_error_second_mv"] == pytest.approx(50, abs=0.1)
+    assert figures["settle_second_ns"] == pytest.approx(8050, abs=2)
+    assert figures["settle_ns"] == pytest.approx(150 * np.log(50), rel=0.02)
+
+
+def test_cycle_second_burst_error_after_one_microsecond():
+    print("cycle: a second-burst output still rising 0.9 us after enable is not an error, at 1.1 us it is")
+    early = post.cycle_figures(synthetic_cycle(second=(250e-6, 262e-6, 100e-9)), slow_fall())[0]
+    late = post.cycle_figures(with_bumps(synthetic_cycle(second=(250e-6, 262e-6, 100e-9)),
+                                         [(251.1e-6, 0.78)]), slow_fall())[0]
+    assert early["vout_error_second_mv"] == pytest.approx(800 * np.exp(-10), abs=0.05)
+    assert late["vout_error_second_mv"] == pytest.approx(20, abs=0.1)
+
+
+def test_cycle_second_burst_missing():
+    print("cycle: a record with one burst, or whose second burst does not end, fails")
+    with pytest.raises(MeasureError):
+        post.cycle_figures(synthetic_cycle(second=None), slow_fall())
+    with pytest.raises(MeasureError):
+        post.cycle_figures(synthetic_cycle(second=(295e-6, 310e-6, 300e-9)), slow_fall())
+
+
+def test_cycle_second_burst_too_short():
+    print("cycle: a second burst shorter than the error window fails")
+    with pytest.raises(MeasureError):
+        post.cycle_figures(synthetic_cycle(second=(250e-6, 250.9e-6, 300e-9)), slow_fall())
 
 
 def with_dip(record, start, depth, width=10e-6):
@@ -97,7 +147,8 @@ def test_cycle_enable_level_on_the_rising_edge():
     node = np.interp(time, [0, 170e-6, 185e-6, 190e-6, 220e-6], [0.0, 1.55, 1.70, 1.2, 1.3])
     enable_at = time[np.argmax(node >= 1.65)]
     record["vstore"] = node
-    record["en"] = np.where((time >= enable_at) & (time < 190e-6), node, 0.0)
+    second = (time >= 250e-6) & (time < 262e-6)
+    record["en"] = np.where((time >= enable_at) & (time < 190e-6) | second, node, 0.0)
     figures, problem = post.cycle_figures(record, slow_fall())
     assert problem is None
     assert figures["venable"] == pytest.approx(1.65, abs=1e-3)

@@ -90,10 +90,7 @@ def cycle_figures(record, slow_fall):
         return figures, f"the burst lasted only {(fall - rise) * 1e9:.0f} ns"
 
     # LDO through the burst
-    figures["vout_error_mv"] = 1e3 * worst_deviation(time, vout, rise + ERROR_FROM_S, fall, VOUT_TARGET_V)
-    final = value_at(time, vout, fall - FINAL_BEFORE_FALL_S)
-    figures["settle_ns"] = 1e9 * settling_time(time, vout, rise, fall - FINAL_BEFORE_FALL_S,
-                                               final, SETTLE_TOLERANCE)
+    figures["vout_error_mv"], figures["settle_ns"] = burst_regulation(time, vout, rise, fall)
 
     # highest output up to 1 us after the disable edge
     figures["vout_peak"] = peak_value(time, vout, rise, fall + PEAK_AFTER_FALL_S)
@@ -110,7 +107,33 @@ def cycle_figures(record, slow_fall):
     figures["ioff_ua"] = 1e6 * value_at(time, idd, fall + OFF_CURRENT_AFTER_S)
     lowest = lowest_value(time, node, fall, fall + NODE_FALL_WINDOW_S)
     figures["node_fall_mv"] = 1e3 * (figures["vdisable"] - lowest)
+
+    # LDO through the next burst, which starts from the state the shutdown window left
+    second_rise, second_fall = next_burst(rises, falls, fall)
+    figures["vout_error_second_mv"], figures["settle_second_ns"] = burst_regulation(time, vout, second_rise,
+                                                                                    second_fall)
     return figures, None
+
+
+def burst_regulation(time, vout, rise, fall):
+    """VOUT error from 0.80 V after the first microsecond, and settling time, of one burst."""
+    if fall - rise <= ERROR_FROM_S + FINAL_BEFORE_FALL_S:
+        raise MeasureError(f"the burst at {rise * 1e6:.1f} us lasted only {(fall - rise) * 1e9:.0f} ns")
+    error_mv = 1e3 * worst_deviation(time, vout, rise + ERROR_FROM_S, fall, VOUT_TARGET_V)
+    final = value_at(time, vout, fall - FINAL_BEFORE_FALL_S)
+    settle_ns = 1e9 * settling_time(time, vout, rise, fall - FINAL_BEFORE_FALL_S, final, SETTLE_TOLERANCE)
+    return error_mv, settle_ns
+
+
+def next_burst(rises, falls, after):
+    """Rising and falling EN edges of the first burst that starts after time after."""
+    later_rises = [edge for edge in rises if edge > after]
+    if not later_rises:
+        raise MeasureError(f"EN did not rise again after {after * 1e6:.1f} us, so there is no second burst")
+    later_falls = [edge for edge in falls if edge > later_rises[0]]
+    if not later_falls:
+        raise MeasureError(f"the burst at {later_rises[0] * 1e6:.1f} us does not end in the record")
+    return later_rises[0], later_falls[0]
 
 
 def drift_figures(levels):
