@@ -843,3 +843,79 @@ and 13.9 / 38.5 mV in the cycle bench on the circuits of bdb3eba). The VREF2 shi
 after an EN edge (a stretch row) moved from 2.21, 8.22 and 2.45 mV to 2.81, 7.64 and
 3.22 mV at tt, ss_cold and ff_hot with the change. Which part of the shutdown window
 moves it has not been traced, and the row stays open.
+
+VOUT low and slow in every burst after the first (open)
+-------------------------------------------------------
+
+The cycle bench runs three bursts in its 450 us, and its figures were read from the
+first only. With the store held at exactly 1.1 nF and the second burst read as well
+(``signoff sim signoff/yelgate.toml cycle --corner ss_cold``, schematic LDO,
+extracted core), the LDO missed its rows at ss_cold:
+
+=========  ========================  ========================
+Load       First burst               Second burst
+=========  ========================  ========================
+20 uA      13.9 mV, 891 ns           15.9 mV, 4337 ns
+200 uA     41.9 mV, 998 ns           51.8 mV, 1645 ns
+=========  ========================  ========================
+
+Each figure is the VOUT error from 0.80 V after the first microsecond, then the
+settling time. With the corner-scaled cap_cmim store of the earlier bench (10% high at
+ss_cold) the first burst at 200 uA gave 38.3 mV and so had hidden the miss.
+
+Cause: before the first burst NBIAS stands at only 0.187 V and the tail at 0.735 V,
+because XP3 refills NBIAS at about 0.1 nA, so XM2 is off. Within 0.5 us of the
+enable the tail falls to 0.04 V and D2 to 0.12 V, and the charge that XM2 then
+takes from its gate pulls VREF2 from 0.7977 to 0.7849 V. VREF2 has megaohms behind
+it and does not recover within the burst. The shutdown window empties NBIAS after
+every burst, so later bursts start from 0.123 V on NBIAS and 0.895 V on the tail,
+and VREF2 falls 14.5 mV at the start. Through the burst the pair runs at about
+50 mV of drain-source voltage (XMD's VGS is only that much above XM4's), and VOUT
+falls from 11 to 22 mV under VREF2 as the node falls to 1.10 V. These figures are
+from a copy of the ss_cold, 200 uA cycle deck with the LDO's inner nodes saved. In
+block_ldo_start, whose operating point gives NBIAS its sleep level (0.43 V, tail at
+0.25 V), VREF2 moved only 0.56 mV, with a 15 MOhm and 2 pF stand-in for the reference.
+
+Attempts, on copies of the ss_cold, 200 uA cycle deck unless named:
+
+1. A sleep diode. XP3 became one PBIAS unit (0.5/2.5 um) and a 64/0.5 um diode was
+   placed on NBIAS through a switch that ENB turns off in the burst. NBIAS stood at
+   0.479 V and the tail at 0.19 V before every burst, refilled about 20 us after the
+   window, and VREF2 fell 3.5 mV in the first 300 ns in place of 13 to 14 mV. Every
+   burst then started alike. VOUT came up about 300 ns sooner, however, and ran up
+   to 33 and 35 mV under VREF2 by the end of the first and second bursts, so the
+   lowest VOUT fell from 0.7581 and 0.7482 V to 0.7499 and 0.7396 V.
+2. The sleep diode with XMD at 0.5/12 um, which lifted the pair's drain-source voltage
+   to about 0.15 V in the burst. VOUT ended 24 mV under VREF2 in place of 35 mV. The
+   cycle bench at every corner (``signoff sim signoff/yelgate.toml cycle --corner
+   tt,ss_cold,ff_hot``) gave the figures below.
+
+   =========  ========  ===================  ===================
+   Corner     Load      First burst          Second burst
+   =========  ========  ===================  ===================
+   tt         20 uA     7.7 mV, 305 ns       9.1 mV, 303 ns
+   tt         200 uA    34.2 mV, 900 ns      36.4 mV, 970 ns
+   ss_cold    20 uA     9.6 mV, 496 ns       11.4 mV, 440 ns
+   ss_cold    200 uA    39.5 mV, 1051 ns     48.9 mV, 1547 ns
+   ff_hot     20 uA     5.5 mV, 196 ns       5.5 mV, 196 ns
+   ff_hot     200 uA    27.7 mV, 756 ns      27.7 mV, 757 ns
+   =========  ========  ===================  ===================
+
+   The 20 uA bursts were mended, but the first-burst settling at ss_cold and 200 uA
+   went over its limit. VOUT now reached 0.78 V 0.7 us after the enable and then fell
+   16 mV through the burst, and it entered the band around that lower final value only
+   late. The disable lag at 200 uA became 88.9, 90.8 and 84.8 mV at tt, ss_cold and
+   ff_hot (85.6 mV at ss_cold before), the sleep current at tt rose from 221.7 to
+   269.9 nA (sleep bench), and the lowest phase margin of the ldo bench fell from 54.9 to 50.6 degrees (ff_hot, 200 uA,
+   1.8 V). The VOUT peak at ff_hot and 20 uA also rose to 0.848 V, over its 0.84 V
+   limit. The change was not kept.
+
+Status: not repaired, and the rows are in signoff/pending. With the start kick
+removed (attempt 2), VREF2 still fell 15.5 mV through the first burst at ss_cold
+and 21.9 mV through the second, although NBIAS and the tail started both bursts at
+the same level. The nodes around XM2 move too little in the burst to account for it
+(D2 by 55 mV, the tail by 22 mV), so the sag is taken to come from the reference as
+the node falls, and its repair lies outside the LDO. It was not traced inside the
+reference. Why the amplifier falls behind as the node falls, with a static loop gain
+over 70 dB in the ldo bench, has not been traced either. NBIAS sinks from 0.65 to
+0.61 V through the burst.
