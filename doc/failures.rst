@@ -910,6 +910,50 @@ Attempts, on copies of the ss_cold, 200 uA cycle deck unless named:
    1.8 V). The VOUT peak at ff_hot and 20 uA also rose to 0.848 V, over its 0.84 V
    limit. The change was not kept.
 
+3. A hold on XM2's gate. XM2 was given its own node behind a 2 MOhm rhigh (0.5/680 um)
+   from VREF2, with 4 pF of cap_cmim (52/52 um) to VSS, to take the start kick from the
+   capacitor and filter the sag. The capacitor charges through the reference's own
+   8 MOhm as well, so its time constant is about 56 us and not 8 us, and its charging current
+   also pulled VREF down. At the first enable (173.8 us in place of 195.8 us) VREF2
+   stood at 0.528 V and VREF at 0.356 V, the node at 1.568 V, and the burst error was
+   379 mV. The hold was not kept.
+4. A charge copy. XM2C, a copy of XM2 (8/0.5 um, two fingers) with its gate on VREF2
+   and its source and drain on EN, is inverted in sleep and gives its channel charge
+   back to VREF2 as EN rises, while XM2 takes the same kind of charge as its tail
+   falls. VREF2 1 us after the enable then stood 0.3 mV above its level before the
+   first burst and 2.7 mV under it before the second, in place of 13 to 14.5 mV under.
+
+   =========  ===================  ===================
+   Load       First burst          Second burst
+   =========  ===================  ===================
+   20 uA      5.7 mV, 860 ns       8.7 mV, 817 ns
+   200 uA     37.6 mV, 1623 ns     47.5 mV, 1992 ns
+   =========  ===================  ===================
+
+   The 20 uA bursts were mended, but VOUT at 200 uA reached 0.78 V within 1 us and then
+   fell 19 mV to the disable edge, more than the 16 mV band, so the first-burst settling
+   went over its limit. The kick bench (``signoff sim signoff/yelgate.toml kick
+   --corner tt,ss_cold``) gave a VREF shift of 0.37 and 0.44 mV and a VREF2 shift of
+   0.55 and 5.12 mV 1 us after the edges at tt and ss_cold, but VREF2 jumped 36.8 and
+   30.9 mV at the enable edge and fell 34.4 and 30.0 mV at the disable edge. EN moves
+   in nanoseconds, whereas XM2 takes its charge over about 0.5 us, and the copy's
+   overlap charge grows with the node level. A half copy (4/0.5 um) gave 8.3 mV and
+   871 ns, 11.1 mV and 828 ns at 20 uA and 39.4 mV and 1449 ns, 49.4 mV and 1869 ns at
+   200 uA. Neither was kept.
+5. The copy with XM5 and XM6 at 40/1 um, to test the mirror's length: 36.5 mV and
+   1596 ns, 46.5 mV and 1979 ns at 200 uA. The mirror is not the cause.
+6. To separate the LDO from the reference, XM2's gate was put on an ideal 0.7973 V
+   source. The error at 200 uA fell to 24.3 and 25.3 mV and the settling to 969 and
+   908 ns. VREF2, which then drove nothing in the LDO, still fell 6 mV by 1 us after
+   the enable and 14 and 21 mV by the end of the first and second bursts, and VREF fell
+   from 0.399 to 0.376 V through the burst. VOUT ran 11 to 22 mV under the ideal input
+   while the node fell at about 185 mV/us. The ldo bench at ss_cold, 200 uA and a
+   1.1 V node gives 0.7946 V against 0.7968 V on VREF2, so that offset only appears on
+   a falling node.
+
+Attempts 3 to 6 ran on copies of the ss_cold cycle decks that signoff wrote, with the
+LDO subcircuit replaced and the LDO's inner nodes saved.
+
 Status: not repaired, and the rows are in signoff/pending. With the start kick
 removed (attempt 2), VREF2 still fell 15.5 mV through the first burst at ss_cold
 and 21.9 mV through the second, although NBIAS and the tail started both bursts at
@@ -919,3 +963,10 @@ the node falls, and its repair lies outside the LDO. It was not traced inside th
 reference. Why the amplifier falls behind as the node falls, with a static loop gain
 over 70 dB in the ldo bench, has not been traced either. NBIAS sinks from 0.65 to
 0.61 V through the burst.
+
+The start kick can be cancelled (attempt 4), but at ss_cold and 200 uA the first-burst
+settling then fails, because VOUT starts near 0.78 V and falls by more than the 2%
+band through the burst. Today's circuit meets that row only because the kick holds VOUT
+low at the start. The repair must remove the fall of VOUT through the burst,
+which is the reference's sag on a falling node (attempt 6) and the LDO's own offset on
+a falling node, before the kick can be cancelled.
