@@ -899,3 +899,130 @@ The schematic reference does not start on the 1 us ramp at ss_cold (0.417) and
 ff_hot (0.002), with or without the detector: without the extracted wiring on ALIVE,
 the ramp couples ALIVE up to 0.56 V and START never fires. Only the extracted
 reference is signed off, and the schematic start is not repaired.
+
+VOUT low and slow in every burst after the first (open)
+-------------------------------------------------------
+
+The cycle bench runs three bursts in its 450 us, and its figures were read from the
+first only. With the store held at exactly 1.1 nF and the second burst read as well
+(``signoff sim signoff/yelgate.toml cycle --corner ss_cold``, schematic LDO,
+extracted core), the LDO missed its rows at ss_cold:
+
+=========  ========================  ========================
+Load       First burst               Second burst
+=========  ========================  ========================
+20 uA      13.9 mV, 891 ns           15.9 mV, 4337 ns
+200 uA     41.9 mV, 998 ns           51.8 mV, 1645 ns
+=========  ========================  ========================
+
+Each figure is the VOUT error from 0.80 V after the first microsecond, then the
+settling time. With the corner-scaled cap_cmim store of the earlier bench (10% high at
+ss_cold) the first burst at 200 uA gave 38.3 mV and so had hidden the miss.
+
+Cause: before the first burst NBIAS stands at only 0.187 V and the tail at 0.735 V,
+because XP3 refills NBIAS at about 0.1 nA, so XM2 is off. Within 0.5 us of the
+enable the tail falls to 0.04 V and D2 to 0.12 V, and the charge that XM2 then
+takes from its gate pulls VREF2 from 0.7977 to 0.7849 V. VREF2 has megaohms behind
+it and does not recover within the burst. The shutdown window empties NBIAS after
+every burst, so later bursts start from 0.123 V on NBIAS and 0.895 V on the tail,
+and VREF2 falls 14.5 mV at the start. Through the burst the pair runs at about
+50 mV of drain-source voltage (XMD's VGS is only that much above XM4's), and VOUT
+falls from 11 to 22 mV under VREF2 as the node falls to 1.10 V. These figures are
+from a copy of the ss_cold, 200 uA cycle deck with the LDO's inner nodes saved. In
+block_ldo_start, whose operating point gives NBIAS its sleep level (0.43 V, tail at
+0.25 V), VREF2 moved only 0.56 mV, with a 15 MOhm and 2 pF stand-in for the reference.
+
+Attempts, on copies of the ss_cold, 200 uA cycle deck unless named:
+
+1. A sleep diode. XP3 became one PBIAS unit (0.5/2.5 um) and a 64/0.5 um diode was
+   placed on NBIAS through a switch that ENB turns off in the burst. NBIAS stood at
+   0.479 V and the tail at 0.19 V before every burst, refilled about 20 us after the
+   window, and VREF2 fell 3.5 mV in the first 300 ns in place of 13 to 14 mV. Every
+   burst then started alike. VOUT came up about 300 ns sooner, however, and ran up
+   to 33 and 35 mV under VREF2 by the end of the first and second bursts, so the
+   lowest VOUT fell from 0.7581 and 0.7482 V to 0.7499 and 0.7396 V.
+2. The sleep diode with XMD at 0.5/12 um, which lifted the pair's drain-source voltage
+   to about 0.15 V in the burst. VOUT ended 24 mV under VREF2 in place of 35 mV. The
+   cycle bench at every corner (``signoff sim signoff/yelgate.toml cycle --corner
+   tt,ss_cold,ff_hot``) gave the figures below.
+
+   =========  ========  ===================  ===================
+   Corner     Load      First burst          Second burst
+   =========  ========  ===================  ===================
+   tt         20 uA     7.7 mV, 305 ns       9.1 mV, 303 ns
+   tt         200 uA    34.2 mV, 900 ns      36.4 mV, 970 ns
+   ss_cold    20 uA     9.6 mV, 496 ns       11.4 mV, 440 ns
+   ss_cold    200 uA    39.5 mV, 1051 ns     48.9 mV, 1547 ns
+   ff_hot     20 uA     5.5 mV, 196 ns       5.5 mV, 196 ns
+   ff_hot     200 uA    27.7 mV, 756 ns      27.7 mV, 757 ns
+   =========  ========  ===================  ===================
+
+   The 20 uA bursts were mended, but the first-burst settling at ss_cold and 200 uA
+   went over its limit. VOUT now reached 0.78 V 0.7 us after the enable and then fell
+   16 mV through the burst, and it entered the band around that lower final value only
+   late. The disable lag at 200 uA became 88.9, 90.8 and 84.8 mV at tt, ss_cold and
+   ff_hot (85.6 mV at ss_cold before), the sleep current at tt rose from 221.7 to
+   269.9 nA (sleep bench), and the lowest phase margin of the ldo bench fell from 54.9 to 50.6 degrees (ff_hot, 200 uA,
+   1.8 V). The VOUT peak at ff_hot and 20 uA also rose to 0.848 V, over its 0.84 V
+   limit. The change was not kept.
+
+3. A hold on XM2's gate. XM2 was given its own node behind a 2 MOhm rhigh (0.5/680 um)
+   from VREF2, with 4 pF of cap_cmim (52/52 um) to VSS, to take the start kick from the
+   capacitor and filter the sag. The capacitor charges through the reference's own
+   8 MOhm as well, so its time constant is about 56 us and not 8 us, and its charging current
+   also pulled VREF down. At the first enable (173.8 us in place of 195.8 us) VREF2
+   stood at 0.528 V and VREF at 0.356 V, the node at 1.568 V, and the burst error was
+   379 mV. The hold was not kept.
+4. A charge copy. XM2C, a copy of XM2 (8/0.5 um, two fingers) with its gate on VREF2
+   and its source and drain on EN, is inverted in sleep and gives its channel charge
+   back to VREF2 as EN rises, while XM2 takes the same kind of charge as its tail
+   falls. VREF2 1 us after the enable then stood 0.3 mV above its level before the
+   first burst and 2.7 mV under it before the second, in place of 13 to 14.5 mV under.
+
+   =========  ===================  ===================
+   Load       First burst          Second burst
+   =========  ===================  ===================
+   20 uA      5.7 mV, 860 ns       8.7 mV, 817 ns
+   200 uA     37.6 mV, 1623 ns     47.5 mV, 1992 ns
+   =========  ===================  ===================
+
+   The 20 uA bursts were mended, but VOUT at 200 uA reached 0.78 V within 1 us and then
+   fell 19 mV to the disable edge, more than the 16 mV band, so the first-burst settling
+   went over its limit. The kick bench (``signoff sim signoff/yelgate.toml kick
+   --corner tt,ss_cold``) gave a VREF shift of 0.37 and 0.44 mV and a VREF2 shift of
+   0.55 and 5.12 mV 1 us after the edges at tt and ss_cold, but VREF2 jumped 36.8 and
+   30.9 mV at the enable edge and fell 34.4 and 30.0 mV at the disable edge. EN moves
+   in nanoseconds, whereas XM2 takes its charge over about 0.5 us, and the copy's
+   overlap charge grows with the node level. A half copy (4/0.5 um) gave 8.3 mV and
+   871 ns, 11.1 mV and 828 ns at 20 uA and 39.4 mV and 1449 ns, 49.4 mV and 1869 ns at
+   200 uA. Neither was kept.
+5. The copy with XM5 and XM6 at 40/1 um, to test the mirror's length: 36.5 mV and
+   1596 ns, 46.5 mV and 1979 ns at 200 uA. The mirror is not the cause.
+6. To separate the LDO from the reference, XM2's gate was put on an ideal 0.7973 V
+   source. The error at 200 uA fell to 24.3 and 25.3 mV and the settling to 969 and
+   908 ns. VREF2, which then drove nothing in the LDO, still fell 6 mV by 1 us after
+   the enable and 14 and 21 mV by the end of the first and second bursts, and VREF fell
+   from 0.399 to 0.376 V through the burst. VOUT ran 11 to 22 mV under the ideal input
+   while the node fell at about 185 mV/us. The ldo bench at ss_cold, 200 uA and a
+   1.1 V node gives 0.7946 V against 0.7968 V on VREF2, so that offset only appears on
+   a falling node.
+
+Attempts 3 to 6 ran on copies of the ss_cold cycle decks that signoff wrote, with the
+LDO subcircuit replaced and the LDO's inner nodes saved.
+
+Status: not repaired, and the rows are in signoff/pending. With the start kick
+removed (attempt 2), VREF2 still fell 15.5 mV through the first burst at ss_cold
+and 21.9 mV through the second, although NBIAS and the tail started both bursts at
+the same level. The nodes around XM2 move too little in the burst to account for it
+(D2 by 55 mV, the tail by 22 mV), so the sag is taken to come from the reference as
+the node falls, and its repair lies outside the LDO. It was not traced inside the
+reference. Why the amplifier falls behind as the node falls, with a static loop gain
+over 70 dB in the ldo bench, has not been traced either. NBIAS sinks from 0.65 to
+0.61 V through the burst.
+
+The start kick can be cancelled (attempt 4), but at ss_cold and 200 uA the first-burst
+settling then fails, because VOUT starts near 0.78 V and falls by more than the 2%
+band through the burst. Today's circuit meets that row only because the kick holds VOUT
+low at the start. The repair must remove the fall of VOUT through the burst,
+which is the reference's sag on a falling node (attempt 6) and the LDO's own offset on
+a falling node, before the kick can be cancelled.
