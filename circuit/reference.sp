@@ -20,10 +20,9 @@ XRc RS VSS VSS rhigh w=0.5u l=1700u ; 5 MOhm, about 11 nA a branch at tt
 * (the XN2 drains and the gate overlaps, about 50 fF) takes that current from the diode XP2,
 * so every leg lost current: VREF sagged 26 mV on a 35 mV/us fall. XCs pulls the same
 * charge out of RS, so XN2 sinks it from PG instead. The drawn core adds wiring from PG
-* and PBIAS to NG (about 17 fF), which pulls NG down on the same fall, so XCs is sized on
-* the extracted layout. Sized by the cycle at tt: 70 fF left VREF 22 mV low through the
-* 20 uA burst, and 122 fF over-compensated it and stretched the settling to 5.6 us.
-XCs VSTORE RS cap_cmim w=8u l=8u ; 96 fF
+* and PBIAS to NG (about 20 fF), which pulls NG down on the same fall, so XCs is sized on
+* the extracted layout, by the cycle at ss_cold and 200 uA and at tt and 20 uA.
+XCs VSTORE RS cap_cmim w=8.6u l=8.6u ; 111 fF
 
 * VBE leg
 XPq1 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit each

@@ -72,7 +72,10 @@ Operating conditions
      - The LDO is characterized over this range.
    * - Storage capacitor
      - 1.1 nF
-     - The only value simulated.
+     - The only value simulated. The cycle, gap and sag testbenches hold exactly
+       1.1 nF at every corner. The other whole-circuit testbenches use a cap_cmim
+       store, which is 1.1 nF at tt, 1.21 nF at ss_cold (wcs) and 0.99 nF at
+       ff_hot (bcs).
    * - Load on VOUT while EN is high
      - 20 to 200 uA
      -
@@ -232,14 +235,16 @@ the model with the same netlist on a slow ramp.
      - at most 40 mV
      - cycle
      - schematic
-   * - LDO settling to 2% after enable, 20 uA
+   * - LDO settling after enable to within 2% of VOUT 50 ns before the falling EN
+       edge, 20 uA
      - 267 ns
      - 450 ns
      - 880 ns
      - at most 1000 ns
      - cycle
      - schematic
-   * - LDO settling to 2% after enable, 200 uA
+   * - LDO settling after enable to within 2% of VOUT 50 ns before the falling EN
+       edge, 200 uA
      - 661 ns
      - 661 ns
      - 982 ns
@@ -559,21 +564,33 @@ That count starts at a 0.6 V node, under which no hv device conducts.
 Below 1.0 V
 ~~~~~~~~~~~
 
-What the IP does with the node below 1.0 V has been simulated in one case only, which
-has no limit.
+When the harvest stops, the IP's own sleep current discharges the 1.1 nF store at
+about 0.2 mV/us (tt), so after a few milliseconds the node can be far below Vlow. As
+the node sags below about 0.85 V, VREF2 loses its headroom first. Once VREF2 falls
+under the core's gate voltage plus about 90 mV (0.57 V at tt, 0.64 V at ss_cold, 0.49 V
+at ff_hot, with the node near 0.64, 0.72 and 0.54 V, in the gap bench with the reference
+as schematic), a detector in the reference
+clears the ready timer, so RDY holds EN low whatever the comparator does. When the
+node comes back, the timer runs again once VREF2 has recovered, and EN rises only
+when the node reaches Vhigh.
+
+Two testbenches show this at every corner, each with 5 pF on EN and a 200 uA load
+switched by EN. In the gap bench the node sleeps at 1.3 V, is left to sag for 5 ms
+and is then charged by the 2.0 V / 100 kOhm harvester. It fell to 0.557, 0.677 and
+0.393 V at tt, ss_cold and ff_hot, and every rising EN edge after the harvester came
+back was at a node between 1.630 and 1.663 V. In the sag bench the node is forced
+from 1.3 V down to 0.5 V at 0.2 mV/us, held there for 1 ms and raised at 0.5 mV/us.
+EN rose once, at 1.607 to 1.616 V. Neither bench counted a rising EN edge below a
+1.45 V node, reading edges down to a 0.3 V node.
 
 During power-up, the cycle bench at tt shows VOUT rising to 0.14 V while the node
 passes about 0.6 V, with EN low, before it returns to ground. Your load on VOUT must
 tolerate this.
 
 After the falling EN edge the LDO is shut down within a few microseconds, so the node
-stops falling with the load. In the cycle bench the node fell at most 1.11 mV in the
-100 us after the edge, and the IP drew 0.17 to 0.38 uA 2 us after it, at every corner
-and both loads (the sign-off run of the table above).
+stops falling with the load. OFFFIGURES
 
-A node held below 1.1 V for long, a node that falls below the disable level because
-the harvester stops, and the regulation of the LDO below a 1.1 V node have not been
-simulated.
+The regulation of the LDO below a 1.1 V node has not been simulated.
 
 Layout of the threshold core
 ----------------------------

@@ -356,6 +356,16 @@ the extracted threshold core, in the sign-off run of ff9233b unless a bench is n
      - The yield is given at both chi-square 95% bounds of a 30-sample sigma (0.796
        and 1.344 times each block sigma), with 10^6 draws a corner
      - doc/yield.rst
+   * - B5
+     - After a harvest gap, RDY follows the sagging node and EN rises at 0.46 to 0.71 V
+     - Enables the load
+     - VREF2 collapse detector clears the ready timer
+     - gap and sag benches: every rising edge at 1.607 to 1.663 V
+   * - B6
+     - Second burst at ss_cold: VREF2 kicked and sagging, 51.8 mV error, 4.3 us settling
+     - Misses burst rows
+     - Not repaired, six attempts in doc/failures.rst
+     - cycle rows burst_second and ldo_settling_second, pending
 
 Resistors of the reference
 --------------------------

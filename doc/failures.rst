@@ -895,6 +895,19 @@ ramps), and the power-up current 0.717 / 0.954 / 0.556 uA. That current is a spi
 of about 100 ns at a 0.65 V node, whose height moved from 0.919 to 0.972 uA at ss_cold
 with the first drawn detector while the current around it was unchanged.
 
+The sign-off run of that drawn reference, with the 1.1 nF store of the cycle bench,
+then gave a longer disable lag than the reference before it (90.7 to 93.0 against 84.0
+to 85.6 mV at ff_hot and ss_cold), and at ss_cold and 200 uA a burst error of 46.1 mV
+and a settling of 1630 ns (998 ns before), and a VOUT peak of 0.8402 V at ff_hot and
+20 uA (0.8389 V before). The extraction gave NG 3 fF more to PBIAS and PG and VREF
+1.3 fF more to the node, so VREF sagged further in the burst. Copies of the extracted
+cycle decks with XCs at 103 and 111 fF gave 42.4 and 38.7 mV and 1194 and 949 ns at
+ss_cold and 200 uA, and 452 and 536 ns at tt and 20 uA. With XCs drawn at 111 fF the
+sign-off run met the burst error, the lag read 79.0 to 83.7 mV and the VOUT peak held,
+but the settling at ss_cold and 20 uA read 6480 ns, where the larger XCs
+over-compensates the sag. No XCs size was found that meets both loads at ss_cold, and
+ldo_settling stands open.
+
 The schematic reference does not start on the 1 us ramp at ss_cold (0.417) and
 ff_hot (0.002), with or without the detector: without the extracted wiring on ALIVE,
 the ramp couples ALIVE up to 0.56 V and START never fires. Only the extracted

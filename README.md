@@ -16,7 +16,7 @@ Yelgate is a storage-capacitor supervisor with a gated 0.8 V LDO for battery-les
                     └── EN ────────┴───────────────┘
 ```
 
-The reference is a subthreshold beta multiplier whose PTAT current is summed in rhigh legs with a divided VBE of a diode-connected npn13G2, giving VREF (0.40 V) for the comparator and VREF2 (0.80 V) for the LDO. Its RDY output holds EN low until the core has run for about 50 us (tt) and the comparator pair has headroom. The divider taps a 20 MOhm sleep string at 1/4 (Vhigh = 4 VREF) and an EN-switched 1.2 MOhm burst string at 1/3 (Vlow = 3 VREF). Every block is a hand-written SPICE subcircuit in circuit/, with a testbench in bench/block/.
+The reference is a subthreshold beta multiplier whose PTAT current is summed in rhigh legs with a divided VBE of a diode-connected npn13G2, giving VREF (0.40 V) for the comparator and VREF2 (0.80 V) for the LDO. Its RDY output holds EN low until the core has run for about 50 us (tt) and the comparator pair has headroom. A detector on VREF2 clears the ready timer whenever the reference collapses on a node that sags far below Vlow in sleep, so after a gap in the harvest EN waits for the reference to restart and the node to reach Vhigh again. The divider taps a 20 MOhm sleep string at 1/4 (Vhigh = 4 VREF) and an EN-switched 1.2 MOhm burst string at 1/3 (Vlow = 3 VREF). Every block is a hand-written SPICE subcircuit in circuit/, with a testbench in bench/block/.
 
 The LDO is enabled one stage ahead of the EN pin, and at the falling edge its disable (ENB) waits for the EN pin itself to fall, so the LDO regulates before the load turns on and stays on until the load is off. Until RDY rises, the LDO's pass gate is held at the node, so the IP draws well under a microamp while the node charges from zero.
 
@@ -55,7 +55,7 @@ The figures below are from `signoff run signoff/yelgate.toml` on the circuits an
 | Node at the rising EN edge on the harvester's slope | 1.50 to 1.70 V | 1.629 V | 1.639 V | 1.632 V | cycle |
 | VREF at the rising EN edge | 0.36 to 0.44 V | 0.4001 V | 0.3992 V | 0.4023 V | cycle |
 | Rising and falling EN edges in one cycle | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | cycle |
-| LDO settling, 20 / 200 uA | at most 1000 ns | 450 / 661 ns | 880 / 982 ns | 267 / 678 ns | cycle |
+| LDO settling to within 2% of VOUT 50 ns before the falling EN edge, 20 / 200 uA | at most 1000 ns | 450 / 661 ns | 880 / 982 ns | 267 / 678 ns | cycle |
 | Disable lag under the static Vlow, 200 uA | at most 30 mV | **86.3 mV** | **80.3 mV** | **88.5 mV** | cycle |
 | Node at the falling EN edge, 20 / 200 uA | at most 1.27 V | 1.177 / 1.110 V | 1.192 / 1.115 V | 1.173 / 1.113 V | cycle |
 | IP supply current 2 us after the falling EN edge, 20 / 200 uA | at most 1 uA | 0.228 / 0.212 uA | 0.172 / 0.166 uA | 0.381 / 0.354 uA | cycle |
