@@ -93,8 +93,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``signoff run signoff/yelgate.toml`` on the circuits and benches
-of commit ff9233b, unless the row names another run. The clean-clone CI run of
-ce6aadd gave the same figures. Corners: tt is tt MOS at 27 C.
+of commit f49f154, unless the row names another run. Corners: tt is tt MOS at 27 C.
 ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
 passives and HBT at 70 C. Minimum and maximum are taken over the three corners only,
 and typical is tt. The spread from mismatch is given as a sigma in the next section.
@@ -118,28 +117,28 @@ the model with the same netlist on a slow ramp.
      - View
    * - Sleep current, node at 1.4 V
      -
-     - 221.7 nA
      -
-     - at most 400 nA (tt)
+     - 232.2 nA
+     -
      - sleep
      - schematic
    * - Sleep current, node at 1.4 V, 70 C
      -
-     - 268.0 nA
      -
-     - at most 300 nA (stretch, tt)
+     - 281.2 nA
+     -
      - sleep
      - schematic
    * - Vhigh, 0.1 mV/us rise
-     - 1.5983 V
-     - 1.5996 V
+     - 1.5982 V
+     - 1.5995 V
      - 1.6074 V
      - 1.50 to 1.70 V
      - thresholds
      - schematic
    * - Vlow, 0.1 mV/us fall
      - 1.1947 V
-     - 1.1964 V
+     - 1.1965 V
      - 1.2029 V
      - 1.13 to 1.27 V
      - thresholds
@@ -152,37 +151,37 @@ the model with the same netlist on a slow ramp.
      - thresholds
      - schematic
    * - Vhigh drift, highest minus lowest at 0, 27 and 70 C
-     - 0.70 mV
-     - 0.70 mV
-     - 0.94 mV
+     - 0.72 mV
+     - 0.72 mV
+     - 0.88 mV
      - at most 20 mV (stretch)
      - drift
      - schematic
    * - Node at the rising EN edge, charged from the harvester
+     - 1.626 V
+     - 1.626 V
      - 1.629 V
-     - 1.629 V
-     - 1.639 V
      - 1.50 to 1.70 V
      - cycle
      - schematic
    * - Node at the falling EN edge, 20 uA
-     - 1.173 V
-     - 1.177 V
-     - 1.192 V
+     - 1.184 V
+     - 1.186 V
+     - 1.202 V
      - at most 1.27 V
      - cycle
      - schematic
    * - Node at the falling EN edge, 200 uA
-     - 1.110 V
-     - 1.110 V
-     - 1.115 V
+     - 1.114 V
+     - 1.118 V
+     - 1.121 V
      - at most 1.27 V
      - cycle
      - schematic
    * - Disable lag under the static Vlow, 200 uA
-     - 80.3 mV
-     - 86.3 mV
-     - 88.5 mV
+     - 79.0 mV
+     - 79.0 mV
+     - 83.7 mV
      - at most 30 mV, **missed**
      - cycle
      - schematic
@@ -194,22 +193,22 @@ the model with the same netlist on a slow ramp.
      - cycle
      - schematic
    * - VREF at the rising EN edge
-     - 0.3992 V
-     - 0.4001 V
-     - 0.4023 V
+     - 0.3982 V
+     - 0.3994 V
+     - 0.4020 V
      - 0.36 to 0.44 V
      - cycle
      - schematic
    * - LDO output, 20 and 200 uA, node 1.1 to 1.8 V
-     - 0.795 V
+     - 0.793 V
      - 0.799 V (20 uA, 1.4 V)
      - 0.806 V
      - 0.76 to 0.84 V
      - ldo
      - schematic
    * - LDO phase margin, same points
-     - 54.9 deg
-     - 64.5 to 82.7 deg
+     - 54.8 deg
+     - 64.5 to 82.5 deg
      - 115.3 deg
      - at least 45 deg
      - ldo
@@ -222,67 +221,116 @@ the model with the same netlist on a slow ramp.
      - ldo
      - schematic
    * - VOUT error in the burst, from 1 us after enable, 20 uA
-     - 7.6 mV
-     - 12.5 mV
-     - 13.9 mV
+     - 5.7 mV
+     - 13.4 mV
+     - 14.9 mV
      - at most 40 mV
      - cycle
      - schematic
    * - VOUT error in the burst, from 1 us after enable, 200 uA
-     - 31.5 mV
-     - 36.7 mV
-     - 38.3 mV
+     - 25.9 mV
+     - 31.2 mV
+     - 38.8 mV
      - at most 40 mV
      - cycle
      - schematic
    * - LDO settling after enable to within 2% of VOUT 50 ns before the falling EN
        edge, 20 uA
-     - 267 ns
-     - 450 ns
-     - 880 ns
-     - at most 1000 ns
+     - 272 ns
+     - 535 ns
+     - 6480 ns
+     - at most 1000 ns, **missed**
      - cycle
      - schematic
    * - LDO settling after enable to within 2% of VOUT 50 ns before the falling EN
        edge, 200 uA
-     - 661 ns
-     - 661 ns
-     - 982 ns
+     - 411 ns
+     - 490 ns
+     - 950 ns
      - at most 1000 ns
      - cycle
      - schematic
+   * - VOUT error in the second burst, from 1 us after enable, 20 uA
+     - 6.9 mV
+     - 13.6 mV
+     - 17.0 mV
+     - at most 40 mV
+     - cycle
+     - schematic
+   * - VOUT error in the second burst, from 1 us after enable, 200 uA
+     - 27.0 mV
+     - 36.5 mV
+     - 49.0 mV
+     - at most 40 mV, **missed**
+     - cycle
+     - schematic
+   * - LDO settling in the second burst, as above, 20 uA
+     - 299 ns
+     - 582 ns
+     - 7575 ns
+     - at most 1000 ns, **missed**
+     - cycle
+     - schematic
+   * - LDO settling in the second burst, as above, 200 uA
+     - 249 ns
+     - 500 ns
+     - 1428 ns
+     - at most 1000 ns, **missed**
+     - cycle
+     - schematic
+   * - Node at every rising EN edge after a 5 ms gap in the harvest
+     - 1.626 V
+     - 1.626 to 1.627 V
+     - 1.674 V
+     - 1.50 to 1.70 V
+     - gap
+     - schematic
+   * - Node at every rising EN edge, node forced down to 0.5 V and back
+     - 1.606 V
+     - 1.606 V
+     - 1.615 V
+     - 1.50 to 1.70 V
+     - sag
+     - schematic
+   * - Rising EN edges below a 1.45 V node in the gap and sag benches
+     - 0
+     - 0
+     - 0
+     - 0
+     - gap, sag
+     - schematic
    * - Highest VOUT from enable to 1 us after disable, 20 uA
-     - 0.809 V
      - 0.812 V
-     - 0.837 V
+     - 0.812 V
+     - 0.839 V
      - at most 0.84 V
      - cycle
      - schematic
    * - Highest VOUT from enable to 1 us after disable, 200 uA
      - 0.795 V
-     - 0.800 V
      - 0.805 V
+     - 0.809 V
      - at most 0.84 V
      - cycle
      - schematic
    * - IP supply current 2 us after the falling EN edge, 20 uA
-     - 0.172 uA
-     - 0.228 uA
-     - 0.381 uA
+     - 0.184 uA
+     - 0.241 uA
+     - 0.401 uA
      - at most 1 uA
      - cycle
      - schematic
    * - IP supply current 2 us after the falling EN edge, 200 uA
-     - 0.166 uA
-     - 0.212 uA
-     - 0.354 uA
+     - 0.177 uA
+     - 0.224 uA
+     - 0.368 uA
      - at most 1 uA
      - cycle
      - schematic
    * - Node fall in the 100 us after the falling EN edge, 20 and 200 uA
-     - 0.59 mV
-     - 0.59 / 0.68 mV
-     - 1.11 mV
+     - 0.60 mV
+     - 0.60 / 0.69 mV
+     - 0.81 mV
      - at most 10 mV
      - cycle
      - schematic
@@ -308,16 +356,16 @@ the model with the same netlist on a slow ramp.
      - recharge
      - schematic
    * - Highest supply current while the node charges from zero to 1.45 V, EN low
-     - 0.515 uA
-     - 0.628 uA
-     - 0.919 uA
+     - 0.555 uA
+     - 0.717 uA
+     - 0.954 uA
      - at most 1 uA
      - powerup
      - schematic
    * - VREF 50 us after a 1 us or 1 ms ramp, over its running value
-     - 0.9990
+     - 0.9989
      - 1.0000 to 1.0026
-     - 1.0085
+     - 1.0053
      - 0.99 to 1.01
      - startup
      - schematic
@@ -329,23 +377,23 @@ the model with the same netlist on a slow ramp.
      - startup
      - schematic
    * - VREF shift 1 us after an EN edge, node at 1.6 V
-     - 0.33 mV
-     - 0.37 mV
-     - 0.61 mV
+     - 0.32 mV
+     - 0.35 mV
+     - 0.62 mV
      - at most 1 mV (stretch)
      - kick
      - schematic
    * - VREF2 shift 1 us after an EN edge, node at 1.6 V
-     - 2.81 mV
-     - 2.81 mV
-     - 7.64 mV
+     - 2.70 mV
+     - 2.70 mV
+     - 7.31 mV
      - at most 2 mV (stretch), **missed**
      - kick
      - schematic
    * - Model Vhigh minus the transistors' Vhigh
-     - +3.90 mV
-     - +4.40 mV
-     - +5.45 mV
+     - +4.02 mV
+     - +4.47 mV
+     - +5.49 mV
      - at most 10 mV in magnitude
      - model
      - model and schematic
@@ -359,19 +407,25 @@ the model with the same netlist on a slow ramp.
 
 The typical LDO output is the tt point at 20 uA and a 1.4 V node.
 
-Three rows are not met, and stand open with their best figure above or, for the Vhigh
+These rows are not met, and stand open with their best figure above or, for the Vhigh
 sigma, in the next section:
 
-* The Vhigh sigma is 24.7 mV against 20 mV. In the block sigmas of the yield record,
+* The Vhigh sigma is 33.6 mV against 20 mV. In the block sigmas of the yield record,
   VREF carries about 6 mV of sigma (24 mV at the node) and the comparator about 3.3 mV
   (13 mV at the node).
-* The disable lag at 200 uA is 80.3 mV at best against 30 mV, because VREF sags while
+* The disable lag at 200 uA is 79.0 mV at best against 30 mV, because VREF sags while
   the node falls at 180 mV/us.
-* The VREF2 shift at an EN edge is 2.81 mV at best against its 2 mV stretch goal, and
-  7.64 mV at ss_cold.
+* The LDO settling at ss_cold and 20 uA is 6480 ns against 1000 ns, because the
+  reference's supply-slew compensation (XCs) over-compensates the VREF sag at that load.
+* In the second burst at ss_cold the VOUT error at 200 uA (49.0 mV) and the settling at
+  20 and 200 uA (7575 and 1428 ns) miss, because VREF2 is kicked at the LDO's start and
+  sags through the burst.
+* The VREF2 shift at an EN edge is 2.70 mV at best against its 2 mV stretch goal, and
+  7.31 mV at ss_cold.
 
-Three met rows have little margin at ss_cold: the power-up current (0.919 of 1 uA),
-the 200 uA burst error (38.3 of 40 mV) and the 200 uA settling (982 of 1000 ns).
+Three met rows have little margin: the power-up current at ss_cold (0.954 of 1 uA),
+the highest VOUT at ff_hot and 20 uA (0.839 of 0.84 V) and the 200 uA burst error at
+ss_cold (38.8 of 40 mV).
 
 Mismatch and yield
 ------------------
@@ -398,9 +452,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - Limit
      - Source
    * - Vhigh, transistors
-     - 1.5951 V
-     - 24.7 mV (95% interval 19.6 to 33.2 mV)
-     - 1.521 to 1.669 V
+     - 1.5931 V
+     - 33.6 mV (95% interval 26.8 to 45.2 mV)
+     - 1.492 to 1.694 V
      - sigma at most 20 mV, **missed**
      - thresholds bench, schematic
    * - Vhigh, model
@@ -410,9 +464,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - 1.50 to 1.70 V
      - yield record, model
    * - Vlow, transistors
-     - 1.1912 V
-     - 20.4 mV (95% interval 16.2 to 27.4 mV)
-     - 1.130 to 1.252 V
+     - 1.1928 V
+     - 26.3 mV (95% interval 20.9 to 35.3 mV)
+     - 1.114 to 1.272 V
      - 1.13 to 1.27 V
      - thresholds bench, schematic
    * - Vlow, model
@@ -422,9 +476,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - 1.13 to 1.27 V
      - yield record, model
    * - Hysteresis, transistors
-     - 0.404 V
-     - 9.5 mV
-     - 0.375 to 0.432 V
+     - 0.400 V
+     - 10.9 mV
+     - 0.367 to 0.433 V
      - at least 0.32 V
      - thresholds bench, schematic
    * - Hysteresis, model
@@ -445,7 +499,9 @@ within their limits. It is given for each corner with the range that follows fro
 the block sigmas: the yield with every block sigma at 0.796 and at 1.344 times its
 30-sample value. That range is far wider than the randomness of the million draws,
 whose 95% interval is under 0.01% wide. All the yield figures come from the model, on
-block parameters made on commit ff9233b by ``make yield`` (the record doc/yield.rst).
+block parameters made on commit ff9233b by ``make yield`` (the record doc/yield.rst),
+before the collapse detector was added and the reference redrawn. The record has not
+been made again since.
 
 .. list-table::
    :header-rows: 1
@@ -588,7 +644,9 @@ passes about 0.6 V, with EN low, before it returns to ground. Your load on VOUT 
 tolerate this.
 
 After the falling EN edge the LDO is shut down within a few microseconds, so the node
-stops falling with the load. OFFFIGURES
+stops falling with the load. In the cycle bench the node fell at most 0.81 mV in the
+100 us after the edge, and the IP drew 0.18 to 0.40 uA 2 us after it, at every corner
+and both loads (the sign-off run of the table above).
 
 The regulation of the LDO below a 1.1 V node has not been simulated.
 
