@@ -536,8 +536,8 @@ names its bench, corner and view.
    the first burst enlarged below (cycle bench, tt, schematic). The harvester is
    2.0 V behind 100 kOhm.
 
-In this run EN stays high for 13.6 us at 20 uA and for 2.95 us at 200 uA. The node
-falls from 1.629 V to 1.177 V and to 1.110 V respectively.
+In this run EN stays high for 13.3 us at 20 uA and for 2.90 us at 200 uA. The node
+falls from 1.626 V to 1.186 V and to 1.118 V respectively.
 
 .. figure:: img/thresholds_temperature.png
 
@@ -592,25 +592,25 @@ and 182 mV/us at 200 uA, and the 0.4 V between the thresholds lasts 22 us and 2.
 The IP itself also draws current in a burst, mostly the comparator's burst bias
 (19.6 uA in the comparator testbench at tt, ``idd_burst_ua``). In the cycle bench at
 tt the node fell at 33 mV/us on average at 20 uA, which, with the harvester's share,
-agrees with an own draw near 20 uA. The 20 uA burst lasted 13.6 us.
+agrees with an own draw near 20 uA. The 20 uA burst lasted 13.3 us.
 
 The fall rate sets the disable lag. The reference and the comparator need time to
 follow a falling node, so EN falls further under the static Vlow as the node falls
-faster. At tt the lag was 19.1 mV at 20 uA and 86.3 mV at 200 uA, and at 200 uA the
-node reached 1.110 V at the falling EN edge, only 10 mV above the bottom of the LDO's
+faster. At tt the lag was 10.6 mV at 20 uA and 79.0 mV at 200 uA, and at 200 uA the
+node reached 1.118 V at the falling EN edge, only 18 mV above the bottom of the LDO's
 characterized range. A larger capacitor slows the fall and shortens the lag, and a
 smaller one does the opposite. Note that only 1.1 nF has been simulated.
 
 Between bursts the harvester must recharge the capacitor from Vlow to Vhigh while the
-IP sleeps. With the testbench harvester the next enable came 107 us after the first at
-20 uA and 106 us after it at 200 uA (cycle bench, tt).
+IP sleeps. With the testbench harvester the next enable came 105 us after the first at
+20 uA and 104 us after it at 200 uA (cycle bench, tt).
 
 Power-up from zero
 ~~~~~~~~~~~~~~~~~~
 
 While the node charges from zero, RDY holds EN low until the reference has run for
 about 50 us (tt) and the comparator's input pair has headroom. Until RDY rises, the
-LDO's pass gate is held at the node. The IP then draws at most 0.92 uA up to a
+LDO's pass gate is held at the node. The IP then draws at most 0.96 uA up to a
 1.45 V node (powerup bench, all corners), so your harvester must supply more than
 that at every node level, or the node will stop short of Vhigh. A harvester weaker
 than the 100 kOhm testbench source has not been simulated. The startup bench
