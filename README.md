@@ -35,7 +35,7 @@ The user guide, with pin and operating tables, the electrical characteristics ov
 
 ## Results
 
-The figures below are from `signoff run signoff/yelgate.toml` on the circuits and benches of commit f49f154, run on 8 cores, on the netlists in circuit/ as committed (its faults check was stopped before it ended, and the clean-clone CI run of the same circuits runs it). The model rows come from the model and its ramp of the whole IP. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. The cycle, gap and sag benches hold the store at exactly 1.1 nF, and the others use a cap_cmim store that follows the corner (1.21 nF at ss_cold, 0.99 nF at ff_hot). The corners are tt (tt MOS at 27 C), ss_cold (ss MOS with wcs passives and HBT at 0 C) and ff_hot (ff MOS with bcs passives and HBT at 70 C). Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
+The figures below are from `signoff run signoff/yelgate.toml` on the circuits and benches of commit f49f154, run on 8 cores, on the netlists in circuit/ as committed. Its faults check was stopped before it ended. The clean-clone CI run of 905110d, which changes only the documents, gave every figure the same and caught all three planted faults. The model rows come from the model and its ramp of the whole IP. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. The cycle, gap and sag benches hold the store at exactly 1.1 nF, and the others use a cap_cmim store that follows the corner (1.21 nF at ss_cold, 0.99 nF at ff_hot). The corners are tt (tt MOS at 27 C), ss_cold (ss MOS with wcs passives and HBT at 0 C) and ff_hot (ff MOS with bcs passives and HBT at 70 C). Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -135,4 +135,4 @@ Yelgate has no synthesised logic. Its only gates are the hv transistors of the e
 
 CI (`.ci/run`) installs make, patch and python3-venv where they are missing, puts numpy, scipy, pytest, matplotlib and klayout into a venv outside the clone, and runs `make test`.
 
-The clean-clone CI run of ce6aadd took 38.9 minutes on 8 cores (26.6 minutes for 9d06bc6), over the 30 minutes that CI aims at. Its whole-circuit spec check took 28.5 minutes, in which the benches used about 13,300 CPU seconds, 5,400 of them in the 30 mismatch samples of the thresholds bench, and the faults check 9.6 minutes. This stands as an open item in signoff/pending.
+The clean-clone CI run of 905110d took 32.4 minutes on 8 cores, over the 30 minutes that CI aims at. Its whole-circuit sign-off took 1914 s, 426 s of them in the faults check, which caught all three planted faults. This stands as an open item in signoff/pending.
