@@ -38,6 +38,13 @@ XRZ GATE ZERO VSS rppd w=0.5u l=31u ; about 16 kOhm, zero near the output pole a
 XCC ZERO VOUT cap_cmim w=29.4u l=29.4u ; 1.3 pF, crossover over 4 MHz with 7 nA PBIAS at ss_cold
 XCO VOUT VSS cap_cmim w=81.6u l=81.6u ; 10 pF
 
+* PBIAS held to the node
+* PBIAS carries the gates of every PMOS bias leg, and their drains and wiring hold it
+* to ground. On a node falling at 200 mV/us the reference's 21 nA diode could not pull
+* it down as fast, the PBIAS legs lost 50 mV of VSG by the end of the burst at ss_cold,
+* and the amplifier's tail with them.
+XCPB VSTORE PBIAS cap_cmim w=26u l=26u ; 1 pF, carries PBIAS down with the node; it slows PBIAS at start-up, and 1 pF leaves VREF 0.5% low 50 us after a 1 us ramp at ss_cold
+
 * output pull-down in sleep
 XPD VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ; sinks the pass leakage
 
@@ -69,7 +76,10 @@ XPK GATE KICK VSTORE VSTORE sg13_hv_pmos w=40u l=0.4u ng=4 ; lifts the pass gate
 * while the amplifier keeps regulating into XPD. As VOUT falls, XCC also drags the gate
 * down faster than the PRE diode can lift it, so the pass device kept feeding XPD. For a
 * few microseconds after EN falls, while one PBIAS unit brings HOLD back up to the node,
-* XND empties NBIAS and XPG2 holds the gate at the node. XP3 then restores NBIAS.
+* XND drains NBIAS and XPG2 holds the gate at the node. XND drains it into the wide diode
+* XNQ, not to ground, so NBIAS stops near its sleep level: emptied to ground, it waited
+* for XP3's 0.1 nA and started the next burst 60 mV lower than the first, with the tail
+* at 0.9 V, and the tail's fall at the enable then pulled VREF2 down further.
 * XCT ties HOLD to the node, so the window stays shut while the node charges from zero.
 XPT HOLD PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=2.5u ; one PBIAS unit, about 10 nA
 XCT VSTORE HOLD cap_cmim w=6u l=6u ; 54 fF, window near 3 us at tt, to the node so that HOLD rises with it at power-up
@@ -81,7 +91,8 @@ XNW WINDOW HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; long inverter
 * Keep the ENB switch on the NBIAS side and small, because in sleep it adds its
 * capacitance to NBIAS, which XP3 charges at 0.1 nA before the first burst.
 XNDE NBIAS ENB DRAIN_D VSS sg13_hv_nmos w=0.5u l=0.5u ; off through the burst
-XND DRAIN_D WINDOW VSS VSS sg13_hv_nmos w=0.5u l=1u ; small, yet the LDO draws 5 nA 2 us after the edge at ss_cold and a 1.1 V node, and little leakage at ff_hot
+XND DRAIN_D WINDOW DRAIN_Q VSS sg13_hv_nmos w=0.5u l=1u ; small, yet the LDO draws 5 nA 2 us after the edge at ss_cold and a 1.1 V node, and little leakage at ff_hot
+XNQ DRAIN_Q DRAIN_Q VSS VSS sg13_hv_nmos w=20u l=0.5u ; 20 times XN1's W/L, so XN1 is left at a twentieth of the window's last few nA
 XPG2 LIFT HOLD VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; holds the gate against the few uA of XCC drag as XPD empties VOUT, small for little pull on the gate at power-up
 XPG1 GATE EN LIFT VSTORE sg13_hv_pmos w=1u l=0.4u ; off through the burst, on the gate side so that LIFT sits at the node and the operating point converges
 
@@ -117,5 +128,6 @@ Xw_kick KICK VSS cparasitic c=5f
 Xw_rest REST VSS cparasitic c=5f
 Xw_hold HOLD VSS cparasitic c=5f
 Xw_window WINDOW VSS cparasitic c=5f
+Xw_drain_q DRAIN_Q VSS cparasitic c=5f
 
 .ends ldo

@@ -21,8 +21,10 @@ XRc RS VSS VSS rhigh w=0.5u l=1700u ; 5 MOhm, about 11 nA a branch at tt
 * so every leg lost current: VREF sagged 26 mV on a 35 mV/us fall. XCs pulls the same
 * charge out of RS, so XN2 sinks it from PG instead. The drawn core adds wiring from PG
 * and PBIAS to NG (about 20 fF), which pulls NG down on the same fall, so XCs is sized on
-* the extracted layout, by the cycle at ss_cold and 200 uA and at tt and 20 uA.
-XCs VSTORE RS cap_cmim w=8.6u l=8.6u ; 111 fF
+* the extracted layout. On the slow fall of a 20 uA burst the core settles onto XCs's
+* current, so a larger XCs lifts every leg through the burst: at 111 fF VREF2 rose 14 mV
+* and the LDO settled in 6.5 us at ss_cold. A smaller one lets VREF2 sag in a 200 uA burst.
+XCs VSTORE RS cap_cmim w=8.3u l=8.3u ; 103 fF
 
 * VBE leg
 XPq1 VBE PG VSTORE VSTORE sg13_hv_pmos w=2u l=10u ; one unit each

@@ -905,16 +905,19 @@ cycle decks with XCs at 103 and 111 fF gave 42.4 and 38.7 mV and 1194 and 949 ns
 ss_cold and 200 uA, and 452 and 536 ns at tt and 20 uA. With XCs drawn at 111 fF the
 sign-off run met the burst error, the lag read 79.0 to 83.7 mV and the VOUT peak held,
 but the settling at ss_cold and 20 uA read 6480 ns, where the larger XCs
-over-compensates the sag. No XCs size was found that meets both loads at ss_cold, and
-ldo_settling stands open.
+over-compensates the sag. No XCs size was found that meets both loads at ss_cold on
+that circuit. On the 20 uA burst's slow fall the core settles onto XCs's current, so
+at 111 fF the PG diode carried more than its share and VREF2 rose 14 mV through the
+burst, and VOUT followed it through the 2% band. The repair, with XCs at 103 fF, is in
+the next entry.
 
 The schematic reference does not start on the 1 us ramp at ss_cold (0.417) and
 ff_hot (0.002), with or without the detector: without the extracted wiring on ALIVE,
 the ramp couples ALIVE up to 0.56 V and START never fires. Only the extracted
 reference is signed off, and the schematic start is not repaired.
 
-VOUT low and slow in every burst after the first (open)
--------------------------------------------------------
+VOUT low and slow in every burst after the first
+------------------------------------------------
 
 The cycle bench runs three bursts in its 450 us, and its figures were read from the
 first only. With the store held at exactly 1.1 nF and the second burst read as well
@@ -1023,7 +1026,7 @@ Attempts, on copies of the ss_cold, 200 uA cycle deck unless named:
 Attempts 3 to 6 ran on copies of the ss_cold cycle decks that signoff wrote, with the
 LDO subcircuit replaced and the LDO's inner nodes saved.
 
-Status: not repaired, and the rows are in signoff/pending. With the start kick
+After these six attempts, with the start kick
 removed (attempt 2), VREF2 still fell 15.5 mV through the first burst at ss_cold
 and 21.9 mV through the second, although NBIAS and the tail started both bursts at
 the same level. The nodes around XM2 move too little in the burst to account for it
@@ -1039,3 +1042,73 @@ band through the burst. Today's circuit meets that row only because the kick hol
 low at the start. The repair must remove the fall of VOUT through the burst,
 which is the reference's sag on a falling node (attempt 6) and the LDO's own offset on
 a falling node, before the kick can be cancelled.
+
+A trace of the same deck with the reference's nodes saved showed two more causes.
+PBIAS could not follow the node down: its 21 nA diode sink fell behind the load gates'
+wiring and drain capacitance, the PBIAS legs lost 53 mV of VSG by the end of the
+200 uA burst, and the amplifier's tail lost most of its current with them. And VREF
+and VREF2 sagged while the core's current rose (PG's VSG up 4 mV), so their sag came
+from their own coupling to the node: the drains of their legs and 7.7 and 9.0 fF of
+extracted wiring, most of it a 50 um drop of each beside a VSTORE drop at the mirror
+array's exit.
+
+Attempts 7 to 16, on copies of the ss_cold cycle decks with the LDO replaced and the
+reference's and the LDO's nodes saved (first burst, then second, 200 uA unless named):
+
+7. A hold capacitor of 1 or 2 pF on VREF2 in the LDO. The collapse detector then held
+   RDY until VREF2 was up, and the first enable came at a 1.809 or 1.861 V node.
+8. 1 pF from PBIAS to the node in the LDO, with XCs at 111 fF: 29.2 mV and 825 ns,
+   39.3 mV and 888 ns (38.8 / 950 and 49.0 / 1428 before). At 3 pF the first enable
+   came at 1.718 V. The 20 uA settling stayed near 6 us.
+9. The same with XCs at 96 fF: 20 uA met (785 and 788 ns); 200 uA gave 34.4 mV and
+   873 ns, 45.9 mV and 1330 ns.
+10. A 0.6 pF feed-forward capacitor from the node to the pass gate: 45.1 mV and
+    1421 ns in the second burst. Not kept.
+11. The wiring of VREF and VREF2 to the node moved to VSS in a copy of the extracted
+    netlist: 38.4 mV and 878 ns in the second burst. Drawn, with the mirror array's leg
+    nets leaving before its VSTORE rails, VREF2's coupling to the node fell from 9.0 to
+    5.1 fF. The same order in the PMOS row took VREF's from 7.7 to 3.7 fF, but put RDY
+    beside DSRC (0.1 to 3.0 fF), and the power-up current at ss_cold rose to 1.33 uA,
+    so that row keeps its order. Copies of the power-up deck with a longer NAND stack
+    and wider NAND PMOS in the enable buffer brought it only to 0.914 uA, and a PMOS
+    holding ENB up until RDY to 1.515 uA.
+12. A capacitor from NBIAS to VREF2 to cancel the start kick, 5, 10 and 15 fF: 28.9,
+    26.3 and 24.1 mV with 861, 848 and 1061 ns, then 39.8, 36.9 and 34.0 mV with 1307,
+    1461 and 1585 ns. VOUT then started high and fell through the band. Not kept.
+13. A capacitor on VREF2 in the LDO of 200, 300, 500 and 726 fF: 37.3, 35.2, 32.0 and
+    29.5 mV with about 865 ns in the second burst, but VREF2 charging it pulls VBE, and
+    VREF 50 us after the 1 us ramp at ss_cold read 0.978 of its running value at 500 fF
+    (0.967 with the PBIAS capacitor). Not kept.
+14. The PBIAS capacitor at 0.5 and 1 pF on the redrawn reference with XCs at 96 fF:
+    35.1 mV and 914 ns, 45.4 mV and 1404 ns; 31.7 mV and 872 ns, 43.1 mV and 1158 ns.
+    Start-up at ss_cold and the 1 us ramp read 1.0036 and 0.9947 (1.0046 without it).
+15. The shutdown window draining NBIAS into a 20/0.5 um diode (XNQ) instead of ground:
+    NBIAS stood at 0.432 V before the second burst (0.111 V before), the tail at
+    0.236 V (0.892 V), and the second burst gave 39.9 mV and 1078 ns.
+16. Attempt 15 with XCs at 103 fF: 28.6 mV and 853 ns, 36.6 mV and 578 ns; at 20 uA
+    774 and 481 ns.
+
+Fix: attempt 16. The mirror array's leg nets leave before its VSTORE rails, XCs is
+103 fF, the LDO ties PBIAS to the node with 1 pF (XCPB), and the shutdown window
+drains NBIAS into XNQ, so every burst after the first starts from NBIAS's sleep level.
+The sign-off run of this circuit (`signoff run signoff/yelgate.toml`, extracted threshold
+core, schematic LDO, 1.1 nF store) met every burst row in both bursts:
+
+=========  ========  ===================  ===================
+Corner     Load      First burst          Second burst
+=========  ========  ===================  ===================
+tt         20 uA     11.1 mV, 441 ns      9.3 mV, 308 ns
+tt         200 uA    28.7 mV, 476 ns      31.3 mV, 642 ns
+ss_cold    20 uA     10.6 mV, 775 ns      10.8 mV, 480 ns
+ss_cold    200 uA    28.6 mV, 853 ns      36.6 mV, 578 ns
+ff_hot     20 uA     6.3 mV, 265 ns       5.4 mV, 242 ns
+ff_hot     200 uA    26.9 mV, 518 ns      25.6 mV, 620 ns
+=========  ========  ===================  ===================
+
+In the same run the VOUT peak read 0.838 V at ff_hot and 20 uA, the power-up current
+0.708 / 0.986 / 0.560 uA, start-up 1.0053 / 0.9999, 0.9950 / 0.9989 and 0.9989 /
+1.0000 (1 us / 1 ms ramps), the sleep current 232.2 nA and the lowest phase margin
+54.8 degrees. The disable lag read 81.2 to 85.4 mV (79.0 to 83.7 mV before) and the
+Vhigh sigma of the 30 fixed-seed samples 27.6 mV (33.6 mV before, on renumbered
+devices). The power-up current at ss_cold and the start-up at ss_cold and the 1 us
+ramp are met with little margin, both moved by the PBIAS capacitor.

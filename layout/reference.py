@@ -19,7 +19,7 @@ SIZES = {
     "XNt": (0.5, 1), "XNi1": (0.5, 4), "XNh1": (0.5, 4), "XNi2": (0.5, 0.45),
     "XPdd": (1, 5), "XNdd": (0.5, 10), "XNtd": (0.5, 1),
     "XRa": 6721, "XRb": 4339, "XRa2": 3364, "XRb2": 12258, "XRc": 1700,
-    "XCs": (8.6, 8.6), "XCbe": (10, 10), "XCr": (8, 8), "XCr2": (10, 10),
+    "XCs": (8.3, 8.3), "XCbe": (10, 10), "XCr": (8, 8), "XCr2": (10, 10),
     "XCpb": (10, 10), "XCal": (2, 2), "XCt": (16, 16),
 }
 RHIGH_SEGMENT = 100
@@ -323,7 +323,10 @@ for legs, y, flip in ((MIRROR_ROWS[0], row0_y, False), (MIRROR_ROWS[1], row1_y, 
 mirror_right = x
 well("p", x0, bottom.far - 0.4, mirror_right, top_rail.far + 0.4)
 blocks_top = top_rail.far
-next_x = exits(mirror_right + 1.0, [bottom, middle, top_rail])
+# The leg nets leave before the VSTORE rails, so that no VSTORE drop runs beside VREF2's.
+# With the bottom rail's exit first, 50 um of drop beside VREF2 gave 9 fF from VREF2 to
+# VSTORE, and VREF2 sagged 17 mV through a 200 uA burst at ss_cold.
+next_x = exits(mirror_right + 1.0, [middle, bottom, top_rail])
 for channel in (bottom, middle, top_rail):
     channel.draw()
 
