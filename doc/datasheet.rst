@@ -93,7 +93,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``signoff run signoff/yelgate.toml`` on the circuits and benches
-of commit f49f154, unless the row names another run. Corners: tt is tt MOS at 27 C.
+of commit 07480db, unless the row names another run. Corners: tt is tt MOS at 27 C.
 ss_cold is ss MOS with wcs passives and HBT at 0 C. ff_hot is ff MOS with bcs
 passives and HBT at 70 C. Minimum and maximum are taken over the three corners only,
 and typical is tt. The spread from mismatch is given as a sigma in the next section.
@@ -130,15 +130,15 @@ the model with the same netlist on a slow ramp.
      - sleep
      - schematic
    * - Vhigh, 0.1 mV/us rise
-     - 1.5982 V
-     - 1.5995 V
+     - 1.5983 V
+     - 1.5996 V
      - 1.6074 V
      - 1.50 to 1.70 V
      - thresholds
      - schematic
    * - Vlow, 0.1 mV/us fall
      - 1.1947 V
-     - 1.1965 V
+     - 1.1964 V
      - 1.2029 V
      - 1.13 to 1.27 V
      - thresholds
@@ -151,37 +151,37 @@ the model with the same netlist on a slow ramp.
      - thresholds
      - schematic
    * - Vhigh drift, highest minus lowest at 0, 27 and 70 C
-     - 0.72 mV
-     - 0.72 mV
-     - 0.88 mV
+     - 0.62 mV
+     - 0.62 mV
+     - 0.90 mV
      - at most 20 mV (stretch)
      - drift
      - schematic
    * - Node at the rising EN edge, charged from the harvester
-     - 1.626 V
-     - 1.626 V
-     - 1.629 V
+     - 1.628 V
+     - 1.628 V
+     - 1.635 V
      - 1.50 to 1.70 V
      - cycle
      - schematic
    * - Node at the falling EN edge, 20 uA
-     - 1.184 V
-     - 1.186 V
-     - 1.202 V
+     - 1.175 V
+     - 1.177 V
+     - 1.192 V
      - at most 1.27 V
      - cycle
      - schematic
    * - Node at the falling EN edge, 200 uA
      - 1.114 V
-     - 1.118 V
-     - 1.121 V
+     - 1.115 V
+     - 1.116 V
      - at most 1.27 V
      - cycle
      - schematic
    * - Disable lag under the static Vlow, 200 uA
-     - 79.0 mV
-     - 79.0 mV
-     - 83.7 mV
+     - 81.2 mV
+     - 81.2 mV
+     - 85.4 mV
      - at most 30 mV, **missed**
      - cycle
      - schematic
@@ -193,9 +193,9 @@ the model with the same netlist on a slow ramp.
      - cycle
      - schematic
    * - VREF at the rising EN edge
-     - 0.3982 V
-     - 0.3994 V
-     - 0.4020 V
+     - 0.3996 V
+     - 0.4000 V
+     - 0.4024 V
      - 0.36 to 0.44 V
      - cycle
      - schematic
@@ -221,67 +221,67 @@ the model with the same netlist on a slow ramp.
      - ldo
      - schematic
    * - VOUT error in the burst, from 1 us after enable, 20 uA
-     - 5.7 mV
-     - 13.4 mV
-     - 14.9 mV
+     - 6.3 mV
+     - 11.1 mV
+     - 11.1 mV
      - at most 40 mV
      - cycle
      - schematic
    * - VOUT error in the burst, from 1 us after enable, 200 uA
-     - 25.9 mV
-     - 31.2 mV
-     - 38.8 mV
+     - 26.9 mV
+     - 28.7 mV
+     - 28.7 mV
      - at most 40 mV
      - cycle
      - schematic
    * - LDO settling after enable to within 2% of VOUT 50 ns before the falling EN
        edge, 20 uA
-     - 272 ns
-     - 535 ns
-     - 6480 ns
-     - at most 1000 ns, **missed**
+     - 265 ns
+     - 441 ns
+     - 775 ns
+     - at most 1000 ns
      - cycle
      - schematic
    * - LDO settling after enable to within 2% of VOUT 50 ns before the falling EN
        edge, 200 uA
-     - 411 ns
-     - 490 ns
-     - 950 ns
+     - 476 ns
+     - 476 ns
+     - 853 ns
      - at most 1000 ns
      - cycle
      - schematic
    * - VOUT error in the second burst, from 1 us after enable, 20 uA
-     - 6.9 mV
-     - 13.6 mV
-     - 17.0 mV
+     - 5.4 mV
+     - 9.3 mV
+     - 10.8 mV
      - at most 40 mV
      - cycle
      - schematic
    * - VOUT error in the second burst, from 1 us after enable, 200 uA
-     - 27.0 mV
-     - 36.5 mV
-     - 49.0 mV
-     - at most 40 mV, **missed**
+     - 25.6 mV
+     - 31.3 mV
+     - 36.6 mV
+     - at most 40 mV
      - cycle
      - schematic
    * - LDO settling in the second burst, as above, 20 uA
-     - 299 ns
-     - 582 ns
-     - 7575 ns
-     - at most 1000 ns, **missed**
+     - 242 ns
+     - 308 ns
+     - 480 ns
+     - at most 1000 ns
      - cycle
      - schematic
    * - LDO settling in the second burst, as above, 200 uA
-     - 249 ns
-     - 500 ns
-     - 1428 ns
-     - at most 1000 ns, **missed**
+     - 578 ns
+     - 642 ns
+     - 642 ns
+     - at most 1000 ns
      - cycle
      - schematic
    * - Node at every rising EN edge after a 5 ms gap in the harvest
-     - 1.626 V
-     - 1.626 to 1.627 V
-     - 1.674 V
+     - 1.628 V
+     - 1.628 to 1.629 V
+     - 1.668 V
      - 1.50 to 1.70 V
      - gap
      - schematic
@@ -300,37 +300,37 @@ the model with the same netlist on a slow ramp.
      - gap, sag
      - schematic
    * - Highest VOUT from enable to 1 us after disable, 20 uA
-     - 0.812 V
-     - 0.812 V
-     - 0.839 V
+     - 0.811 V
+     - 0.813 V
+     - 0.838 V
      - at most 0.84 V
      - cycle
      - schematic
    * - Highest VOUT from enable to 1 us after disable, 200 uA
-     - 0.795 V
-     - 0.805 V
-     - 0.809 V
+     - 0.800 V
+     - 0.803 V
+     - 0.806 V
      - at most 0.84 V
      - cycle
      - schematic
    * - IP supply current 2 us after the falling EN edge, 20 uA
-     - 0.184 uA
-     - 0.241 uA
-     - 0.401 uA
+     - 0.210 uA
+     - 0.247 uA
+     - 0.412 uA
      - at most 1 uA
      - cycle
      - schematic
    * - IP supply current 2 us after the falling EN edge, 200 uA
-     - 0.177 uA
-     - 0.224 uA
-     - 0.368 uA
+     - 0.222 uA
+     - 0.236 uA
+     - 0.396 uA
      - at most 1 uA
      - cycle
      - schematic
    * - Node fall in the 100 us after the falling EN edge, 20 and 200 uA
-     - 0.60 mV
-     - 0.60 / 0.69 mV
-     - 0.81 mV
+     - 0.61 mV
+     - 0.61 / 0.75 mV
+     - 0.90 mV
      - at most 10 mV
      - cycle
      - schematic
@@ -349,22 +349,22 @@ the model with the same netlist on a slow ramp.
      - recharge
      - schematic
    * - Highest VOUT in that second burst
-     - 0.804 V
+     - 0.803 V
      - 0.804 V
      - 0.820 V
      - at most 0.84 V
      - recharge
      - schematic
    * - Highest supply current while the node charges from zero to 1.45 V, EN low
-     - 0.555 uA
-     - 0.717 uA
-     - 0.954 uA
+     - 0.560 uA
+     - 0.708 uA
+     - 0.986 uA
      - at most 1 uA
      - powerup
      - schematic
    * - VREF 50 us after a 1 us or 1 ms ramp, over its running value
-     - 0.9989
-     - 1.0000 to 1.0026
+     - 0.9950
+     - 1.0000 to 1.0053
      - 1.0053
      - 0.99 to 1.01
      - startup
@@ -378,22 +378,22 @@ the model with the same netlist on a slow ramp.
      - schematic
    * - VREF shift 1 us after an EN edge, node at 1.6 V
      - 0.32 mV
-     - 0.35 mV
-     - 0.62 mV
+     - 0.32 mV
+     - 0.58 mV
      - at most 1 mV (stretch)
      - kick
      - schematic
    * - VREF2 shift 1 us after an EN edge, node at 1.6 V
-     - 2.70 mV
-     - 2.70 mV
-     - 7.31 mV
+     - 2.38 mV
+     - 2.45 mV
+     - 7.52 mV
      - at most 2 mV (stretch), **missed**
      - kick
      - schematic
    * - Model Vhigh minus the transistors' Vhigh
-     - +4.02 mV
-     - +4.47 mV
-     - +5.49 mV
+     - +3.98 mV
+     - +4.43 mV
+     - +5.46 mV
      - at most 10 mV in magnitude
      - model
      - model and schematic
@@ -410,22 +410,17 @@ The typical LDO output is the tt point at 20 uA and a 1.4 V node.
 These rows are not met, and stand open with their best figure above or, for the Vhigh
 sigma, in the next section:
 
-* The Vhigh sigma is 33.6 mV against 20 mV. In the block sigmas of the yield record,
+* The Vhigh sigma is 27.6 mV against 20 mV. In the block sigmas of the yield record,
   VREF carries about 6 mV of sigma (24 mV at the node) and the comparator about 3.3 mV
   (13 mV at the node).
-* The disable lag at 200 uA is 79.0 mV at best against 30 mV, because VREF sags while
+* The disable lag at 200 uA is 81.2 mV at best against 30 mV, because VREF sags while
   the node falls at 180 mV/us.
-* The LDO settling at ss_cold and 20 uA is 6480 ns against 1000 ns, because the
-  reference's supply-slew compensation (XCs) over-compensates the VREF sag at that load.
-* In the second burst at ss_cold the VOUT error at 200 uA (49.0 mV) and the settling at
-  20 and 200 uA (7575 and 1428 ns) miss, because VREF2 is kicked at the LDO's start and
-  sags through the burst.
-* The VREF2 shift at an EN edge is 2.70 mV at best against its 2 mV stretch goal, and
-  7.31 mV at ss_cold.
+* The VREF2 shift at an EN edge is 2.38 mV at best against its 2 mV stretch goal, and
+  7.52 mV at ss_cold.
 
-Three met rows have little margin: the power-up current at ss_cold (0.954 of 1 uA),
-the highest VOUT at ff_hot and 20 uA (0.839 of 0.84 V) and the 200 uA burst error at
-ss_cold (38.8 of 40 mV).
+Three met rows have little margin: the power-up current at ss_cold (0.986 of 1 uA),
+the highest VOUT at ff_hot and 20 uA (0.838 of 0.84 V) and VREF 50 us after the 1 us
+ramp at ss_cold (0.9950 against at least 0.99).
 
 Mismatch and yield
 ------------------
@@ -452,9 +447,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - Limit
      - Source
    * - Vhigh, transistors
-     - 1.5931 V
-     - 33.6 mV (95% interval 26.8 to 45.2 mV)
-     - 1.492 to 1.694 V
+     - 1.5861 V
+     - 27.6 mV (95% interval 22.0 to 37.1 mV)
+     - 1.503 to 1.669 V
      - sigma at most 20 mV, **missed**
      - thresholds bench, schematic
    * - Vhigh, model
@@ -464,9 +459,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - 1.50 to 1.70 V
      - yield record, model
    * - Vlow, transistors
-     - 1.1928 V
-     - 26.3 mV (95% interval 20.9 to 35.3 mV)
-     - 1.114 to 1.272 V
+     - 1.1874 V
+     - 19.9 mV (95% interval 15.8 to 26.7 mV)
+     - 1.128 to 1.247 V
      - 1.13 to 1.27 V
      - thresholds bench, schematic
    * - Vlow, model
@@ -476,9 +471,9 @@ doc/yield.rst, drawn from block sigmas that were also taken from 30 samples.
      - 1.13 to 1.27 V
      - yield record, model
    * - Hysteresis, transistors
-     - 0.400 V
-     - 10.9 mV
-     - 0.367 to 0.433 V
+     - 0.399 V
+     - 11.2 mV
+     - 0.365 to 0.432 V
      - at least 0.32 V
      - thresholds bench, schematic
    * - Hysteresis, model
@@ -536,16 +531,16 @@ names its bench, corner and view.
    the first burst enlarged below (cycle bench, tt, schematic). The harvester is
    2.0 V behind 100 kOhm.
 
-In this run EN stays high for 13.3 us at 20 uA and for 2.90 us at 200 uA. The node
-falls from 1.626 V to 1.186 V and to 1.118 V respectively.
+In this run EN stays high for 13.3 us at 20 uA and for 2.87 us at 200 uA. The node
+falls from 1.628 V to 1.177 V and to 1.115 V respectively.
 
 .. figure:: img/thresholds_temperature.png
 
    Vhigh on a 0.1 mV/us rise and Vlow on a 0.1 mV/us fall at 0, 27 and 70 C, with
    the process and passives of each corner (drift bench, schematic).
 
-Vhigh moves by 0.70, 0.83 and 0.94 mV over 0 to 70 C at tt, ss_cold and ff_hot, and
-Vlow by 1.45, 1.39 and 0.63 mV.
+Vhigh moves by 0.62, 0.87 and 0.90 mV over 0 to 70 C at tt, ss_cold and ff_hot, and
+Vlow by 1.45, 1.40 and 0.63 mV.
 
 .. figure:: img/ldo_vout.png
 
@@ -569,9 +564,10 @@ that corner reads up to 115 deg.
    of doc/yield_parameters.csv.
 
 The model's Vhigh sigma at tt is 27.4 mV in the 10,000 parts of the histogram (27.1 mV
-in the million parts of the yield record) against the 24.66 mV of the transistors.
-That difference is within sampling, because the 95% interval of a sigma of 24.66 mV
-from 30 samples runs from 19.6 to 33.2 mV. The model row of the table comes from the
+in the million parts of the yield record) against the 27.6 mV of the transistors.
+That difference is within sampling, because the 95% interval of a sigma of 27.6 mV
+from 30 samples runs from 22.0 to 37.1 mV. The yield record was made on commit ff9233b,
+before the reference was redrawn, and has not been remade. The model row of the table comes from the
 model bench of the same sign-off run at each corner (model against the whole IP on a slow
 ramp, threshold core extracted).
 
@@ -584,33 +580,33 @@ Choosing the storage capacitor and the load
 Each burst takes from the storage capacitor the energy between the two thresholds,
 ``E = C (Vhigh^2 - Vlow^2) / 2``, which is 0.62 nJ for 1.1 nF at 1.60 and 1.20 V. The
 LDO is linear, so your load receives only VOUT times its current for the length of
-the burst. In the cycle bench at tt that was about 0.22 nJ at 20 uA and 0.47 nJ at
-200 uA.
+the burst. In the cycle bench at tt that was about 0.21 nJ at 20 uA and 0.39 nJ at
+200 uA (VOUT times the load current, integrated over the burst).
 
 The node falls at about I/C while EN is high. With 1.1 nF that is 18 mV/us at 20 uA
 and 182 mV/us at 200 uA, and the 0.4 V between the thresholds lasts 22 us and 2.2 us.
 The IP itself also draws current in a burst, mostly the comparator's burst bias
 (19.6 uA in the comparator testbench at tt, ``idd_burst_ua``). In the cycle bench at
-tt the node fell at 33 mV/us on average at 20 uA, which, with the harvester's share,
+tt the node fell at 34 mV/us on average at 20 uA, which, with the harvester's share,
 agrees with an own draw near 20 uA. The 20 uA burst lasted 13.3 us.
 
 The fall rate sets the disable lag. The reference and the comparator need time to
 follow a falling node, so EN falls further under the static Vlow as the node falls
-faster. At tt the lag was 10.6 mV at 20 uA and 79.0 mV at 200 uA, and at 200 uA the
-node reached 1.118 V at the falling EN edge, only 18 mV above the bottom of the LDO's
+faster. At tt the lag was 19.1 mV at 20 uA and 81.2 mV at 200 uA, and at 200 uA the
+node reached 1.115 V at the falling EN edge, only 15 mV above the bottom of the LDO's
 characterized range. A larger capacitor slows the fall and shortens the lag, and a
 smaller one does the opposite. Note that only 1.1 nF has been simulated.
 
 Between bursts the harvester must recharge the capacitor from Vlow to Vhigh while the
-IP sleeps. With the testbench harvester the next enable came 105 us after the first at
-20 uA and 104 us after it at 200 uA (cycle bench, tt).
+IP sleeps. With the testbench harvester the next enable came 111 us after the first at
+20 uA and 108 us after it at 200 uA (cycle bench, tt).
 
 Power-up from zero
 ~~~~~~~~~~~~~~~~~~
 
 While the node charges from zero, RDY holds EN low until the reference has run for
 about 50 us (tt) and the comparator's input pair has headroom. Until RDY rises, the
-LDO's pass gate is held at the node. The IP then draws at most 0.96 uA up to a
+LDO's pass gate is held at the node. The IP then draws at most 0.99 uA up to a
 1.45 V node (powerup bench, all corners), so your harvester must supply more than
 that at every node level, or the node will stop short of Vhigh. A harvester weaker
 than the 100 kOhm testbench source has not been simulated. The startup bench
@@ -632,11 +628,11 @@ when the node reaches Vhigh.
 
 Two testbenches show this at every corner, each with 5 pF on EN and a 200 uA load
 switched by EN. In the gap bench the node sleeps at 1.3 V, is left to sag for 5 ms
-and is then charged by the 2.0 V / 100 kOhm harvester. It fell to 0.557, 0.677 and
+and is then charged by the 2.0 V / 100 kOhm harvester. It fell to 0.556, 0.677 and
 0.393 V at tt, ss_cold and ff_hot, and every rising EN edge after the harvester came
-back was at a node between 1.630 and 1.663 V. In the sag bench the node is forced
+back was at a node between 1.628 and 1.668 V. In the sag bench the node is forced
 from 1.3 V down to 0.5 V at 0.2 mV/us, held there for 1 ms and raised at 0.5 mV/us.
-EN rose once, at 1.607 to 1.616 V. Neither bench counted a rising EN edge below a
+EN rose once, at 1.606 to 1.615 V. Neither bench counted a rising EN edge below a
 1.45 V node, reading edges down to a 0.3 V node.
 
 During power-up, the cycle bench at tt shows VOUT rising to 0.14 V while the node
@@ -644,8 +640,8 @@ passes about 0.6 V, with EN low, before it returns to ground. Your load on VOUT 
 tolerate this.
 
 After the falling EN edge the LDO is shut down within a few microseconds, so the node
-stops falling with the load. In the cycle bench the node fell at most 0.81 mV in the
-100 us after the edge, and the IP drew 0.18 to 0.40 uA 2 us after it, at every corner
+stops falling with the load. In the cycle bench the node fell at most 0.90 mV in the
+100 us after the edge, and the IP drew 0.21 to 0.41 uA 2 us after it, at every corner
 and both loads (the sign-off run of the table above).
 
 The regulation of the LDO below a 1.1 V node has not been simulated.

@@ -360,12 +360,12 @@ the extracted threshold core, in the sign-off run of ff9233b unless a bench is n
      - After a harvest gap, RDY follows the sagging node and EN rises at 0.46 to 0.71 V
      - Enables the load
      - VREF2 collapse detector clears the ready timer
-     - gap and sag benches: every rising edge at 1.607 to 1.663 V
+     - gap and sag benches: every rising edge at 1.606 to 1.668 V
    * - B6
      - Second burst at ss_cold: VREF2 kicked and sagging, 51.8 mV error, 4.3 us settling
      - Misses burst rows
-     - Not repaired, six attempts in doc/failures.rst
-     - cycle rows burst_second and ldo_settling_second, pending
+     - PBIAS tied to the node, NBIAS drained to a diode, VREF2's drop moved off VSTORE's, XCs 103 fF
+     - cycle rows burst_second and ldo_settling_second: 36.6 mV and 642 ns at worst
 
 Resistors of the reference
 --------------------------

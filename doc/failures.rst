@@ -1106,7 +1106,7 @@ ff_hot     200 uA    26.9 mV, 518 ns      25.6 mV, 620 ns
 =========  ========  ===================  ===================
 
 In the same run the VOUT peak read 0.838 V at ff_hot and 20 uA, the power-up current
-0.708 / 0.986 / 0.560 uA, start-up 1.0053 / 0.9999, 0.9950 / 0.9989 and 0.9989 /
+0.708 / 0.986 / 0.560 uA, start-up 1.0053 / 1.0000, 0.9950 / 0.9989 and 0.9989 /
 1.0000 (1 us / 1 ms ramps), the sleep current 232.2 nA and the lowest phase margin
 54.8 degrees. The disable lag read 81.2 to 85.4 mV (79.0 to 83.7 mV before) and the
 Vhigh sigma of the 30 fixed-seed samples 27.6 mV (33.6 mV before, on renumbered

@@ -20,7 +20,7 @@ The reference is a subthreshold beta multiplier whose PTAT current is summed in 
 
 The LDO is enabled one stage ahead of the EN pin, and at the falling edge its disable (ENB) waits for the EN pin itself to fall, so the LDO regulates before the load turns on and stays on until the load is off. Until RDY rises, the LDO's pass gate is held at the node, so the IP draws well under a microamp while the node charges from zero.
 
-After the falling EN edge the LDO is shut down, with its amplifier bias (NBIAS) emptied and its pass gate held at the node for a few microseconds.
+After the falling EN edge the LDO is shut down, with its amplifier bias (NBIAS) drained down to its sleep level and its pass gate held at the node for a few microseconds.
 
 The user guide, with pin and operating tables, the electrical characteristics over the corners and the main curves, is doc/datasheet.rst.
 
@@ -35,52 +35,50 @@ The user guide, with pin and operating tables, the electrical characteristics ov
 
 ## Results
 
-The figures below are from `signoff run signoff/yelgate.toml` on the circuits and benches of commit f49f154, run on 8 cores, on the netlists in circuit/ as committed. Its faults check was stopped before it ended. The clean-clone CI run of 905110d, which changes only the documents, gave every figure the same and caught all three planted faults. The model rows come from the model and its ramp of the whole IP. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. The cycle, gap and sag benches hold the store at exactly 1.1 nF, and the others use a cap_cmim store that follows the corner (1.21 nF at ss_cold, 0.99 nF at ff_hot). The corners are tt (tt MOS at 27 C), ss_cold (ss MOS with wcs passives and HBT at 0 C) and ff_hot (ff MOS with bcs passives and HBT at 70 C). Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
+The figures below are from `signoff run signoff/yelgate.toml` on the circuits and benches of commit 07480db, run on 8 cores, on the netlists in circuit/ as committed (its reference.sp differs from the netlist run only in a comment). The model rows come from the model and its ramp of the whole IP. The reference, the divider and the input pair are simulated as extracted (C only), and the comparator, the enable buffer, the LDO and the top-level wires as schematic with estimated wire loads, so the sign-off labels the rows schematic. EN carries its rated 5 pF in every whole-circuit bench. The cycle, gap and sag benches hold the store at exactly 1.1 nF, and the others use a cap_cmim store that follows the corner (1.21 nF at ss_cold, 0.99 nF at ff_hot). The corners are tt (tt MOS at 27 C), ss_cold (ss MOS with wcs passives and HBT at 0 C) and ff_hot (ff MOS with bcs passives and HBT at 70 C). Rows that miss their limit, or were not measured, are marked and stand in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Sleep current, node at 1.4 V | at most 400 nA | 232.2 nA | | | sleep |
 | Sleep current, node at 1.4 V, 70 C (stretch) | at most 300 nA | 281.2 nA | | | sleep |
 | VOUT 4 ms into sleep | at most 50 mV | 0.018 mV | 0.012 mV | 0.034 mV | sleep |
-| Highest supply current while the node charges to 1.45 V, EN low | at most 1 uA | 0.717 uA | 0.954 uA | 0.555 uA | powerup |
-| Vhigh, slow rise | 1.50 to 1.70 V | 1.5995 V | 1.5982 V | 1.6074 V | thresholds |
-| Vlow, slow fall | 1.13 to 1.27 V | 1.1965 V | 1.1947 V | 1.2029 V | thresholds |
-| Hysteresis | at least 0.32 V | 0.403 V | 0.403 V | 0.405 V | thresholds |
-| Vhigh sigma, 30 fixed-seed samples | at most 20 mV | **33.6 mV, missed** | | | thresholds |
+| Highest supply current while the node charges to 1.45 V, EN low | at most 1 uA | 0.708 uA | 0.986 uA | 0.560 uA | powerup |
+| Vhigh, slow rise | 1.50 to 1.70 V | 1.5996 V | 1.5983 V | 1.6074 V | thresholds |
+| Vlow, slow fall | 1.13 to 1.27 V | 1.1964 V | 1.1947 V | 1.2029 V | thresholds |
+| Hysteresis | at least 0.32 V | 0.403 V | 0.404 V | 0.405 V | thresholds |
+| Vhigh sigma, 30 fixed-seed samples | at most 20 mV | **27.6 mV, missed** | | | thresholds |
 | LDO output, 20 and 200 uA, node 1.1 to 1.8 V | 0.76 to 0.84 V | 0.795 to 0.801 V | 0.793 to 0.799 V | 0.801 to 0.806 V | ldo |
 | LDO phase margin, same points | at least 45 deg | 64.5 to 82.5 deg | 72.9 to 115.3 deg | 54.8 to 59.1 deg | ldo |
 | LDO gain margin, same points | at least 10 dB | 14.4 to 27.3 dB | 14.7 to 27.5 dB | 14.1 to 27.0 dB | ldo |
-| VOUT error in the first burst, 20 / 200 uA | at most 40 mV | 13.4 / 31.2 mV | 14.9 / 38.8 mV | 5.7 / 25.9 mV | cycle |
-| VOUT error in the second burst, 20 / 200 uA | at most 40 mV | 13.6 / 36.5 mV | 17.0 / **49.0 mV** | 6.9 / 27.0 mV | cycle |
-| LDO settling to within 2% of VOUT 50 ns before the falling EN edge, first burst, 20 / 200 uA | at most 1000 ns | 535 / 490 ns | **6480** / 950 ns | 272 / 411 ns | cycle |
-| The same in the second burst, 20 / 200 uA | at most 1000 ns | 582 / 500 ns | **7575 / 1428 ns** | 299 / 249 ns | cycle |
-| Highest VOUT from enable to 1 us after disable, 20 / 200 uA | at most 0.84 V | 0.812 / 0.805 V | 0.815 / 0.795 V | 0.839 / 0.809 V | cycle |
-| Node at the rising EN edge on the harvester's slope | 1.50 to 1.70 V | 1.626 V | 1.626 V | 1.629 V | cycle |
-| VREF at the rising EN edge | 0.36 to 0.44 V | 0.3994 V | 0.3982 V | 0.4020 V | cycle |
+| VOUT error in the first burst, 20 / 200 uA | at most 40 mV | 11.1 / 28.7 mV | 10.6 / 28.6 mV | 6.3 / 26.9 mV | cycle |
+| VOUT error in the second burst, 20 / 200 uA | at most 40 mV | 9.3 / 31.3 mV | 10.8 / 36.6 mV | 5.4 / 25.6 mV | cycle |
+| LDO settling to within 2% of VOUT 50 ns before the falling EN edge, first burst, 20 / 200 uA | at most 1000 ns | 441 / 476 ns | 775 / 853 ns | 265 / 518 ns | cycle |
+| The same in the second burst, 20 / 200 uA | at most 1000 ns | 308 / 642 ns | 480 / 578 ns | 242 / 620 ns | cycle |
+| Highest VOUT from enable to 1 us after disable, 20 / 200 uA | at most 0.84 V | 0.813 / 0.803 V | 0.811 / 0.800 V | 0.838 / 0.806 V | cycle |
+| Node at the rising EN edge on the harvester's slope | 1.50 to 1.70 V | 1.628 V | 1.635 V | 1.630 V | cycle |
+| VREF at the rising EN edge | 0.36 to 0.44 V | 0.4000 V | 0.3996 V | 0.4024 V | cycle |
 | Rising and falling EN edges in one cycle | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | cycle |
-| Disable lag under the static Vlow, 200 uA | at most 30 mV | **79.0 mV** | **83.7 mV** | **81.2 mV** | cycle |
-| Node at the falling EN edge, 20 / 200 uA | at most 1.27 V | 1.186 / 1.118 V | 1.202 / 1.114 V | 1.184 / 1.121 V | cycle |
-| IP supply current 2 us after the falling EN edge, 20 / 200 uA | at most 1 uA | 0.241 / 0.224 uA | 0.184 / 0.177 uA | 0.401 / 0.368 uA | cycle |
-| Node fall in the 100 us after the falling EN edge, 20 / 200 uA | at most 10 mV | 0.60 / 0.69 mV | 0.66 / 0.67 mV | 0.64 / 0.81 mV | cycle |
-| Node at every rising EN edge after a 5 ms gap in the harvest | 1.50 to 1.70 V | 1.626 to 1.627 V | 1.638 to 1.674 V | 1.629 to 1.631 V | gap |
+| Disable lag under the static Vlow, 200 uA | at most 30 mV | **81.2 mV** | **81.2 mV** | **85.4 mV** | cycle |
+| Node at the falling EN edge, 20 / 200 uA | at most 1.27 V | 1.177 / 1.115 V | 1.192 / 1.114 V | 1.175 / 1.116 V | cycle |
+| IP supply current 2 us after the falling EN edge, 20 / 200 uA | at most 1 uA | 0.247 / 0.236 uA | 0.210 / 0.222 uA | 0.412 / 0.396 uA | cycle |
+| Node fall in the 100 us after the falling EN edge, 20 / 200 uA | at most 10 mV | 0.61 / 0.75 mV | 0.65 / 0.73 mV | 0.68 / 0.90 mV | cycle |
+| Node at every rising EN edge after a 5 ms gap in the harvest | 1.50 to 1.70 V | 1.628 to 1.629 V | 1.641 to 1.668 V | 1.631 to 1.632 V | gap |
 | Node at every rising EN edge, node forced down to 0.5 V and back | 1.50 to 1.70 V | 1.606 V | 1.607 V | 1.615 V | sag |
 | Rising EN edges below a 1.45 V node in the gap and sag benches | 0 | 0 | 0 | 0 | gap, sag |
-| VREF 50 us after a 1 us / 1 ms ramp, over its running value | 0.99 to 1.01 | 1.0026 / 1.0000 | 1.0053 / 0.9989 | 0.9990 / 1.0000 | startup |
+| VREF 50 us after a 1 us / 1 ms ramp, over its running value | 0.99 to 1.01 | 1.0053 / 1.0000 | 0.9950 / 0.9989 | 0.9989 / 1.0000 | startup |
 | EN edges below a 1.45 V node, 1 us and 1 ms ramps | 0 | 0 | 0 | 0 | startup |
 | VOUT before a second burst, after a 4 ms recharge | at most 50 mV | 0.015 mV | 0.011 mV | 0.028 mV | recharge |
-| Highest VOUT in that second burst | at most 0.84 V | 0.804 V | 0.804 V | 0.820 V | recharge |
-| VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.35 mV | 0.62 mV | 0.32 mV | kick |
-| VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.70 mV** | **7.31 mV** | **3.10 mV** | kick |
-| Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.72 mV | 0.83 mV | 0.88 mV | drift |
-| Model Vhigh minus the transistors' Vhigh | at most 10 mV in magnitude | +4.47 mV | +4.02 mV | +5.49 mV | model |
+| Highest VOUT in that second burst | at most 0.84 V | 0.804 V | 0.803 V | 0.820 V | recharge |
+| VREF shift 1 us after an EN edge (stretch) | at most 1 mV | 0.32 mV | 0.58 mV | 0.33 mV | kick |
+| VREF2 shift 1 us after an EN edge (stretch) | at most 2 mV | **2.45 mV** | **7.52 mV** | **2.38 mV** | kick |
+| Vhigh drift, greatest minus least at 0, 27 and 70 C (stretch) | at most 20 mV | 0.62 mV | 0.87 mV | 0.90 mV | drift |
+| Model Vhigh minus the transistors' Vhigh | at most 10 mV in magnitude | +4.43 mV | +3.98 mV | +5.46 mV | model |
 | Model Vhigh | 1.50 to 1.70 V | 1.6040 V | 1.6022 V | 1.6129 V | model |
 
 The open rows stand in signoff/pending, and the attempts to close them are recorded in doc/failures.rst:
 
-- The Vhigh sigma of 30 fixed-seed samples is 33.6 mV against 20 mV, most of it from the mismatch of VREF. The same seeds gave 24.7 mV on the extraction before the reference was redrawn, because they fall on renumbered devices.
-- The disable lag at 200 uA is 79 to 84 mV against 30 mV, most of it from VREF sagging while the node falls.
-- At ss_cold and 20 uA the LDO settles in 6480 ns, because XCs, at 111 fF, over-compensates the VREF sag at that load. At 96 fF the 200 uA burst settled in 1630 ns instead.
-- In the second burst at ss_cold the error at 200 uA and the settling at both loads miss, because VREF2 is kicked at the LDO's start and sags through the burst.
+- The Vhigh sigma of 30 fixed-seed samples is 27.6 mV against 20 mV, most of it from the mismatch of VREF. The same seeds gave 33.6 mV and 24.7 mV on earlier extractions of the reference, because they fall on renumbered devices.
+- The disable lag at 200 uA is 81 to 85 mV against 30 mV, most of it from VREF sagging while the node falls.
 - The VREF2 shift 1 us after an EN edge misses its 2 mV stretch goal at every corner, and that row gates nothing.
 - The lower-threshold second channel is not designed.
 
@@ -108,7 +106,7 @@ The reference, the divider and the comparator's input pair are drawn by short kl
 |---|---|---|---|
 | input_pair | common centroid, ABBA over BAAB, one dummy at each row end | 172 um2 | source-gate voltage at 0.5 uA a side at most 650 mV: 509.5 / 609.0 / 382.5 mV |
 | divider | each unit split in two mirrored halves, so the 3 and 9 units of the sleep string and the 4 and 8 of the burst string share one centroid, with dummy units at both ends | 24,780 um2 | TAPH ratio 0.2490 to 0.2510: 0.25 / 0.25 / 0.249999 |
-| reference | one interdigitated PMOS mirror array in which every leg is centred, the NMOS core pair common centroid (BBABB in two rows), the long rhigh resistors as 100 um segments side by side in one array, dummies at the array ends | 53,547 um2 | VREF 0.38 to 0.42 V: 0.39853 V (ss_cold) to 0.4034 V (ff_hot), in `signoff run signoff/reference.toml` of the redrawn reference |
+| reference | one interdigitated PMOS mirror array in which every leg is centred, the NMOS core pair common centroid (BBABB in two rows), the long rhigh resistors as 100 um segments side by side in one array, dummies at the array ends | 53,490 um2 | VREF 0.38 to 0.42 V: 0.39853 V (ss_cold) to 0.4034 V (ff_hot), in `signoff run signoff/reference.toml` of 07480db |
 
 In signoff/yelgate.toml all three drawn blocks are simulated as extracted (C only), so every whole-circuit row runs on the extracted threshold core, while the comparator, the enable buffer, the LDO and the top-level wires stay schematic with estimated wire loads. The extracted rhigh bodies are nets held only by wiring capacitance, which the default solver refactored at every iteration, so the configuration runs KLU. The reference is simulated from build/extracted/reference_selft0.spice, Magic's netlist with the schematic's `selft=0` on the npn13G2, which `make layout` writes. The divider's configuration also holds the planted layout fault: the TAPH tap drawn one unit too high, which its ratio row catches (LVS finds it as well). The no_startup fault leaves the start-up device out of both the reference's schematic and its layout.
 
@@ -135,4 +133,4 @@ Yelgate has no synthesised logic. Its only gates are the hv transistors of the e
 
 CI (`.ci/run`) installs make, patch and python3-venv where they are missing, puts numpy, scipy, pytest, matplotlib and klayout into a venv outside the clone, and runs `make test`.
 
-The clean-clone CI run of 905110d took 32.4 minutes on 8 cores, over the 30 minutes that CI aims at. Its whole-circuit sign-off took 1914 s, 426 s of them in the faults check, which caught all three planted faults. This stands as an open item in signoff/pending.
+The clean-clone CI run of 905110d took 32.4 minutes on 8 cores, over the 30 minutes that CI aims at. Its whole-circuit sign-off took 1914 s, 426 s of them in the faults check, which caught all three planted faults. On the circuit of 07480db the whole-circuit spec check alone took 2255 s in a local run. This stands as an open item in signoff/pending.
