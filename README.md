@@ -133,4 +133,4 @@ Yelgate has no synthesised logic. Its only gates are the hv transistors of the e
 
 CI (`.ci/run`) installs make, patch and python3-venv where they are missing, puts numpy, scipy, pytest, matplotlib and klayout into a venv outside the clone, and runs `make test`.
 
-The clean-clone CI run of 905110d took 32.4 minutes on 8 cores, over the 30 minutes that CI aims at. Its whole-circuit sign-off took 1914 s, 426 s of them in the faults check, which caught all three planted faults. On the circuit of 07480db the whole-circuit spec check alone took 2255 s in a local run. This stands as an open item in signoff/pending.
+The clean-clone CI run of 2be5f13 took 47.2 minutes on 8 cores, over the 30 minutes that CI aims at (32.4 minutes for 905110d). Its whole-circuit spec check took 2125 s and its faults check 665 s, which caught all three planted faults, and its values.csv is identical to that of the sign-off run quoted above. This stands as an open item in signoff/pending.
