@@ -324,8 +324,8 @@ mirror_right = x
 well("p", x0, bottom.far - 0.4, mirror_right, top_rail.far + 0.4)
 blocks_top = top_rail.far
 # The leg nets leave before the VSTORE rails, so that no VSTORE drop runs beside VREF2's.
-# With the bottom rail's exit first, 50 um of drop beside VREF2 gave 9 fF from VREF2 to
-# VSTORE, and VREF2 sagged 17 mV through a 200 uA burst at ss_cold.
+# With the bottom rail's exit first, VREF2's drop ran 50 um beside a VSTORE drop, and the
+# extraction gave 9.0 fF from VREF2 to VSTORE in place of 5.1 fF with this order.
 next_x = exits(mirror_right + 1.0, [middle, bottom, top_rail])
 for channel in (bottom, middle, top_rail):
     channel.draw()
